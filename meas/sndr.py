@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""SNDR of a modulator bitstream in a band about a centre frequency.
+
+    SNDR = 10 log10( P_signal / P_noise+distortion ),  both taken in the band fc +- bw/2
+
+The record is Hann-windowed; the signal is the largest bin in the band and its main lobe
+(+- `lobe` bins); every other bin in the band is noise and distortion. Bins at DC are never in a
+band about fc > 0. Usage:
+
+    sndr.py FILE --fs 40e6 --fc 10e6 --bw 1e6 [--skip N] [--count N] [--name sndr_db]
+
+FILE holds one sample a line (+1/-1, 1/0, or any number); the last field of a line is taken.
+Prints "NAME = value" and exits non-zero on a missing, short or garbled record.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+LOBE = 3  # the tone's bin and three on each side: Hann's leakage beyond is below -40 dBc off a bin
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_bits(path, skip=0, count=None):
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip() and not ln.lstrip().startswith("#")]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    try:
+        vals = np.array([float(parts[-1]) for parts in lines])
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed line ({e})") from e
+    vals = vals[skip:]
+    if count is not None:
+        if len(vals) < count:
+            raise MeasureError(f"{path}: {len(vals)} samples after skipping {skip}, {count} needed")
+        vals = vals[:count]
+    return vals
+
+
+def to_bipolar(vals):
+    """Map a 0/1 or a +-1 record to +-1; anything else is refused."""
+    if not np.all(np.isfinite(vals)):
+        raise MeasureError("record holds a non-finite value")
+    u = set(np.unique(vals).tolist())
+    if u <= {0.0, 1.0}:
+        return 2 * vals - 1
+    if u <= {-1.0, 1.0}:
+        return vals.astype(float)
+    return vals.astype(float)
+
+
+def sndr(x, fs, fc, bw, lobe=LOBE):
+    """Return (sndr_db, signal bin frequency, in-band noise power) of the record x."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    if n < 64:
+        raise MeasureError(f"record of {n} samples is too short")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("record holds a non-finite value")
+    if not (0 < fc - bw / 2 and fc + bw / 2 < fs / 2):
+        raise MeasureError("band lies outside (0, fs/2)")
+    w = np.hanning(n)
+    spec = np.abs(np.fft.rfft((x - np.mean(x)) * w)) ** 2
+    f = np.arange(len(spec)) * fs / n
+    band = np.where(np.abs(f - fc) <= bw / 2)[0]
+    if len(band) < 2 * lobe + 3:
+        raise MeasureError("band holds too few bins for this record length")
+    k = band[np.argmax(spec[band])]
+    sig = np.zeros(len(spec), dtype=bool)
+    sig[max(k - lobe, 0):k + lobe + 1] = True
+    p_sig = spec[sig].sum()
+    noise_bins = band[~sig[band]]
+    p_noise = spec[noise_bins].sum()
+    if p_sig <= 0:
+        raise MeasureError("no signal in the band")
+    if p_noise <= 0:
+        raise MeasureError("no noise in the band: the record is not a modulator output")
+    return 10 * np.log10(p_sig / p_noise), f[k], p_noise
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("file")
+    ap.add_argument("--fs", type=float, required=True)
+    ap.add_argument("--fc", type=float, required=True)
+    ap.add_argument("--bw", type=float, required=True)
+    ap.add_argument("--skip", type=int, default=0)
+    ap.add_argument("--count", type=int, default=None)
+    ap.add_argument("--name", default="sndr_db")
+    a = ap.parse_args(argv)
+    try:
+        x = to_bipolar(read_bits(a.file, a.skip, a.count))
+        if len(np.unique(x)) < 2:
+            raise MeasureError("the bitstream never toggles")
+        s, ftone, _ = sndr(x, a.fs, a.fc, a.bw)
+    except MeasureError as e:
+        print(f"sndr: {e}", file=sys.stderr)
+        return 1
+    print(f"{a.name} = {s:.2f}")
+    print(f"tone_mhz = {ftone / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

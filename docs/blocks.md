@@ -66,7 +66,7 @@ analog cell meets a gate (an inverter) of that cell first.
     .subckt comp   yp yn clk v vb rdy vdd vss
     .subckt dac    v vb rdy kick cal vrefp vrefn vcm dacp dacn p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
     .subckt clkgen phi1 phi2 en p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd vss
-    .subckt leyra_core inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs rdy x1p x1n x2p x2n vdd vss
+    .subckt leyra_core inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd vss
 
 Bias currents: `bias` sinks about 20 uA from each of ib_ota1 and ib_ota2 (an NMOS mirror drain in
 bias); the OTA sets the pin voltage with a diode-connected PMOS to vdd. With en low, bias sinks
@@ -75,6 +75,8 @@ nothing, so every PMOS gate in the OTA rises to vdd and the OTA is off.
 Common modes: vcm = 0.6 V (input, summer, DAC, OTA outputs), vcmi (OTA inputs, about 0.35 V,
 chosen from the sizing tables). The summer's output common mode is the comparator's input common
 mode, vcm.
+
+Benches probe inner nets by hierarchy: v(xcore.x1p), v(xcore.x2n), v(xcore.vcm), v(xcore.ib1).
 
 ## Leaf cells and levels
 
