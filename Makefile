@@ -1,19 +1,35 @@
-# LEYRA top-level Makefile. Every output goes under build/.
+# LEYRA top-level Makefile. Every output goes under build/ (and the venv under .venv/).
 #
-#   make rtl     the calibration logic for ngspice's d_cosim: build/rtl/leyra_cal_top.so (Verilator)
+#   make venv    the project's Python environment (.venv) with the packages of requirements.txt
+#   make all     everything built from source: the logic's d_cosim library (Verilator)
+#   make test    the README's test command: the project's own tests, then the sign-off, whole,
+#                on each configuration in signoff/ (its last line is the verdict)
+#   make whole   the main job: the whole circuit converting at tt, its SNDR and spectrum plot
+#   make rtl     the calibration logic for ngspice's d_cosim: build/rtl/leyra_cal_top.so
 #   make logic   the logic's self-checking bench (Icarus) against the model; fails on any miss
 #   make lint    Verilator lint of the logic, all warnings
-#   make test    the Python tests (python -m unittest)
+#   make unit    the Python tests alone (python -m unittest), then the list of known misses
 #   make model   prints the model's scaled coefficients and a nominal search
+#   make char    the sizing tables (char/tables), from ngspice sweeps
 
-PY      ?= $(CURDIR)/.venv/bin/python
+VENV    := $(CURDIR)/.venv
+PY      ?= $(VENV)/bin/python
+SYSPY   ?= /usr/bin/python3
 NGSPICE ?= ngspice
 BUILD   := $(CURDIR)/build
 RTL_SRC := rtl/leyra_cal_top.v rtl/leyra_cal.sv
+export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all rtl logic lint test model clean-rtl
+.PHONY: all venv rtl logic lint unit test signoff whole model char clean-rtl
 
-all: rtl logic test
+all: rtl
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(SYSPY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: $(BUILD)/rtl/leyra_cal_top.so
 
@@ -31,11 +47,30 @@ logic:
 lint:
 	verilator --lint-only -Wall --top-module leyra_cal_top $(RTL_SRC)
 
-test:
+unit: venv
 	$(PY) -m unittest discover -s tests -p "test_*.py"
+	@echo "== listed misses of the project's own tests (tests/misses.md):"
+	@sed -n '/^| test/,$$p' tests/misses.md
 
-model:
+# The sign-off, whole, on each configuration in signoff/; signoff/pending is printed first.
+signoff: venv rtl
+	@echo "== signoff/pending:"; cat signoff/pending
+	@set -e; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg; \
+	done
+
+test: unit signoff
+
+whole: venv rtl
+	signoff sim signoff/leyra.toml whole_typ --corner tt
+	$(PY) meas/spectrum.py build/signoff/leyra.sim.whole_typ/spec/whole_typ/tt/bits.txt --out docs/img/whole_typ_spectrum.png
+
+model: venv
 	$(PY) -m model.leyra_model
+
+char: venv
+	$(PY) char/char.py
 
 clean-rtl:
 	rm -rf $(BUILD)/rtl

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the calibration logic (rtl/leyra_cal.sv) against the model, clock by clock.
 
-Builds tb/tb_leyra_cal.sv with the RTL in Icarus, writes each case's vectors from the model
+Builds rtl/tb_leyra_cal.sv with the RTL in Icarus, writes each case's vectors from the model
 (model/logic_vectors.py, cases in tests/cases/logic_cases.json) under build/logic/, runs the bench
 once a case, and judges the RTL's trace: equal to the model's logic at every line (no unknown bit),
 and holding the case's own expectations. Prints one line per case, "case NAME: pass" or
@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from model.logic_vectors import (CaseError, check, compare, load_cases, read_trace,  # noqa: E402
                                  simulate, write_vectors)
 
-RTL = [ROOT / "rtl" / "leyra_cal.sv", ROOT / "tb" / "tb_leyra_cal.sv"]
+RTL = [ROOT / "rtl" / "leyra_cal.sv", ROOT / "rtl" / "tb_leyra_cal.sv"]
 BUILD_TIMEOUT_S = 120
 RUN_TIMEOUT_S = 120
 

@@ -2,28 +2,11 @@
 * The bench script fills the {{...}} fields: the trim code, reset and kick as the calibration logic
 * drives them (100 ps edges through 100 ohm, 0.2 ns after the rise of phi1), and the run length.
 * Calibration state throughout: input shorted, loop open, comparator on x1 alone.
+* Pins: benches/pins.inc (input at its common mode: the tone plays no part in a loop-open ring).
 * Samples of x1 and x2 (differential) are read in phi1, where int1 holds and int2 has settled.
-.option method=gear reltol=1e-4
-vdd vdd 0 {vdd}
-* references through 10 ohm, bias current from its own supply through 1 Mohm || 100 fF
-vrp vrps 0 0.85
-rrp vrps vrefp 10
-vrn vrns 0 0.35
-rrn vrns vrefn 10
-vbb vbb 0 {vdd}
-iib vbb ibias 10u
-rib vbb ibias 1meg
-cib vbb ibias 100f
-* input at its common mode through 1 kohm a side (the tone plays no part in a loop-open ring)
-vip ips 0 0.6
-rip ips inp 1k
-vin ins 0 0.6
-rin ins inn 1k
-* two-phase clock, 40 MHz, 100 ps edges through 50 ohm, about 0.6 ns non-overlap
-vp1 p1s 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 11.8n 25n)
-rp1 p1s phi1 50
-vp2 p2s 0 pulse(0 {vdd} 13.05n 0.1n 0.1n 11.8n 25n)
-rp2 p2s phi2 50
+.option {{OPTIONS}}
+.param tone_amp=0 tone_hz=10e6
+.include $ROOT/benches/pins.inc
 * controls as the logic drives them
 ven ens 0 {vdd}
 ren ens en 100
@@ -45,7 +28,6 @@ vt1 t1s 0 pwl({{PWL_T1}})
 rt1 t1s t1 100
 vt0 t0s 0 pwl({{PWL_T0}})
 rt0 t0s t0 100
-xcore inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd 0 leyra_core
 .save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(bs) v(kick) v(rst)
 .tran 0.1n {{TSTOP}}
 .control

@@ -52,17 +52,36 @@ def body(name, params):
     return text.replace("$ROOT", ROOT)
 
 
+_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.M | re.I)
+
+
+def inline(text, depth=0):
+    """Replace each `.include $ROOT/PATH` line by that file's text, as the sign-off tool does for
+    plain decks, and $ROOT by the project's root everywhere."""
+    if depth > 4:
+        raise BenchError("includes nested too deep")
+
+    def one(m):
+        path = os.path.join(ROOT, m.group(1))
+        if not os.path.exists(path):
+            raise BenchError(f"missing include {path}")
+        return inline(open(path).read(), depth + 1)
+
+    return _INCLUDE.sub(one, text).replace("$ROOT", ROOT)
+
+
 def deck(title, header, netlist, text):
     """Whole deck: title, corner header, leaf cells, levels above, bench body."""
     parts = [f"* {title}", open(header).read(), open(netlist).read()]
     for lv in LEVELS:
         parts.append(open(os.path.join(ROOT, "cells", f"{lv}.sp")).read())
-    parts.append(text)
+    parts.append(inline(text))
     return "\n".join(parts)
 
 
 def run(folder, name, text, expect):
     """Write NAME.sp in folder, run ngspice, return the dict of echoed figures; each of expect must be there."""
+    folder = os.path.abspath(folder)
     spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:

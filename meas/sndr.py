@@ -8,8 +8,12 @@ The record is Hann-windowed; the signal is the largest bin in the band and its m
 band about fc > 0. Usage:
 
     sndr.py FILE --fs 40e6 --fc 10e6 --bw 1e6 [--skip N] [--count N] [--name sndr_db]
+            [--clock-phase T0 (--threshold V | --vdd V)]
 
 FILE holds one sample a line (+1/-1, 1/0, or any number); the last field of a line is taken.
+With --clock-phase, FILE is instead a waveform (wrdata: a header line, then time and value): it is
+read at T0 + n / fs for n = 0, 1, ... and compared with --threshold, or half of --vdd (1 above,
+0 below); a read point within 10% of the swing from the threshold is refused (a bit not decided).
 Prints "NAME = value" and exits non-zero on a missing, short or garbled record.
 """
 import argparse
@@ -40,6 +44,30 @@ def read_bits(path, skip=0, count=None):
             raise MeasureError(f"{path}: {len(vals)} samples after skipping {skip}, {count} needed")
         vals = vals[:count]
     return vals
+
+
+def sample_waveform(path, fs, t0, threshold):
+    """Bits of a logic waveform read once a clock at t0 + n / fs."""
+    try:
+        with open(path) as f:
+            f.readline()
+            data = np.loadtxt(f, ndmin=2)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed row ({e})") from e
+    if data.size == 0 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: garbled waveform")
+    t, y = data[:, 0], data[:, -1]
+    n = int(np.floor((t[-1] - t0) * fs)) + 1
+    if n < 1:
+        raise MeasureError(f"{path}: the waveform ends before the first read point")
+    ts = t0 + np.arange(n) / fs
+    ys = np.interp(ts, t, y)
+    swing = np.max(y) - np.min(y)
+    if np.any(np.abs(ys - threshold) < 0.1 * swing):
+        raise MeasureError("a read point falls on an edge of the waveform")
+    return (ys > threshold).astype(float)
 
 
 def to_bipolar(vals):
@@ -92,9 +120,24 @@ def main(argv=None):
     ap.add_argument("--skip", type=int, default=0)
     ap.add_argument("--count", type=int, default=None)
     ap.add_argument("--name", default="sndr_db")
+    ap.add_argument("--clock-phase", type=float, default=None)
+    ap.add_argument("--threshold", type=float, default=None)
+    ap.add_argument("--vdd", type=float, default=None)
     a = ap.parse_args(argv)
     try:
-        x = to_bipolar(read_bits(a.file, a.skip, a.count))
+        if a.clock_phase is not None:
+            if a.threshold is None and a.vdd is not None:
+                a.threshold = a.vdd / 2
+            if a.threshold is None:
+                raise MeasureError("--clock-phase needs --threshold or --vdd")
+            bits = sample_waveform(a.file, a.fs, a.clock_phase, a.threshold)[a.skip:]
+            if a.count is not None:
+                if len(bits) < a.count:
+                    raise MeasureError(f"{len(bits)} clocks after skipping {a.skip}, {a.count} needed")
+                bits = bits[:a.count]
+            x = to_bipolar(bits)
+        else:
+            x = to_bipolar(read_bits(a.file, a.skip, a.count))
         if len(np.unique(x)) < 2:
             raise MeasureError("the bitstream never toggles")
         s, ftone, _ = sndr(x, a.fs, a.fc, a.bw)

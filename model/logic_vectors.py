@@ -5,7 +5,7 @@ A case (tests/cases/logic_cases.json) gives pin events, the comparator that answ
 and hand-written expectations. simulate() runs the model's logic (CalLogic, the register mirror of
 rtl/leyra_cal.sv) against that comparator one line at a time; a line is one clock edge, or a
 moment with the clock stopped. write_vectors() writes the pins, the v driven and every output the
-model expects, one line each; tb/tb_leyra_cal.sv drives the RTL from them and writes what the RTL
+model expects, one line each; rtl/tb_leyra_cal.sv drives the RTL from them and writes what the RTL
 gave. compare() and check() judge the RTL's trace: equal to the model at every line, and holding
 the case's own expectations, which come from the architecture's timing rules, not from the model.
 

@@ -48,7 +48,7 @@
 // trim_preset synchronisers or the acting mode, so the completed code survives power-down.
 // cal_done = (state == CONV) && en drops with en at once, even with the clock stopped.
 //
-// What was run: the self-checking bench (benches/logic.py: tb/tb_leyra_cal.sv in Icarus against the
+// What was run: the self-checking bench (benches/logic.py: rtl/tb_leyra_cal.sv in Icarus against the
 // vectors of model/logic_vectors.py, 44 cases, all passing), a Verilator lint (-Wall, clean), a Yosys
 // synthesis read (read_slang, about 80 flops), the d_cosim build (make rtl) and one ngspice transient
 // through d_cosim and bridges (760 clocks, ring at +300 kHz and a mode change, outputs equal to the

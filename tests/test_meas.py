@@ -1,4 +1,6 @@
 """Known-answer and garbled-input tests of the measurement scripts (meas/)."""
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -87,6 +89,26 @@ class TestSndr(unittest.TestCase):
         with self.assertRaises(sndr.MeasureError):
             sndr.sndr(np.array([1.0, np.nan] * 100), FS, 10e6, 1e6)
 
+    def test_waveform_read_once_a_clock(self):
+        # a latch output that holds bit n from 1 ns after edge n to the next edge: read just before
+        # each edge it gives the bits in order; read half a clock later it still does, read on an
+        # edge it is refused
+        bits = [1, 0, 0, 1, 1, 1, 0, 1]
+        rows = ["time bs", "0 0"]
+        for n, b in enumerate(bits):
+            prev = bits[n - 1] if n else 0
+            rows += [f"{n * 25e-9 + 0.9e-9:.4e} {1.2 * prev:.3f}", f"{n * 25e-9 + 1.0e-9:.4e} {1.2 * b:.3f}",
+                     f"{n * 25e-9 + 24.9e-9:.4e} {1.2 * b:.3f}"]
+        path = write(rows)
+        got = sndr.sample_waveform(path, 40e6, 24.7e-9, 0.6)
+        self.assertEqual(list(got[:len(bits) - 1]), bits[:-1])
+        got = sndr.sample_waveform(path, 40e6, 12.5e-9, 0.6)
+        self.assertEqual(list(got[:len(bits) - 1]), bits[:-1])
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sample_waveform(path, 40e6, 25.95e-9, 0.6)
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sample_waveform(write(["time bs", "0 x"]), 40e6, 0, 0.6)
+
     def test_main_prints_figure(self):
         rng = np.random.default_rng(3)
         x = np.sign(np.sin(2 * np.pi * 10.1e6 / FS * np.arange(2048)) + 0.3 * rng.standard_normal(2048))
@@ -137,3 +159,257 @@ class TestResfit(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+import settle  # noqa: E402
+
+
+class TestSettle(unittest.TestCase):
+    P = 25e-9
+
+    def record(self, cols, t_end=1.5e-6, t0=100e-9):
+        t = np.arange(0, t_end, 0.1e-9)
+        rows = [t] + [f(np.maximum(t - t0, 0)) * (t >= t0) + g * (t < t0) for f, g in cols]
+        return np.column_stack(rows)
+
+    def test_known_answer_current_and_cm(self):
+        # current 1 mA rising with tau 40 ns: within 1% after 4.6 tau = 184 ns;
+        # common mode 0.6 V + 0.1 V e^(-t/tau2), tau2 = 60 ns: within 10 mV after 2.3 tau2 = 138 ns
+        cur = (lambda s: -1e-3 * (1 - np.exp(-s / 40e-9)), 0.0)
+        cm = (lambda s: 0.6 + 0.1 * np.exp(-s / 60e-9), 0.7)
+        res = settle.measure(["time", "i", "cm"], self.record([cur, cm]), 100e-9, self.P)
+        self.assertAlmostEqual(res["i"][0], 184e-9, delta=26e-9)
+        self.assertAlmostEqual(res["cm"][0], 138e-9, delta=26e-9)
+
+    def test_worst_in_both_orders(self):
+        slow = (lambda s: 0.6 + 0.1 * np.exp(-s / 100e-9), 0.7)   # 230 ns to 10 mV
+        fast = (lambda s: 0.6 + 0.1 * np.exp(-s / 20e-9), 0.7)    # 46 ns
+        cur = (lambda s: -1e-3 + 0 * s, 0.0)
+        for order in ((slow, fast), (fast, slow)):
+            path = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False).name
+            data = self.record([cur, *order])
+            np.savetxt(path, data, header="time i cma cmb", comments="")
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                self.assertEqual(settle.main([path, "--t0", "100e-9", "--period", "25e-9"]), 0)
+            fig = float(out.getvalue().strip().splitlines()[-1].split("=")[1])
+            self.assertAlmostEqual(fig, 230, delta=26)
+
+    def test_dead_current_fails(self):
+        dead = (lambda s: 1e-9 + 0 * s, 0.0)
+        cm = (lambda s: 0.6 + 0 * s, 0.6)
+        with self.assertRaises(settle.MeasureError):
+            settle.measure(["time", "i", "cm"], self.record([dead, cm]), 100e-9, self.P, min_current=1e-4)
+
+    def test_not_settled_fails(self):
+        ramp = (lambda s: 0.6 + 0.2 * s / 1e-6, 0.6)      # still moving at the end
+        with self.assertRaises(settle.MeasureError):
+            settle.measure(["time", "i", "cm"], self.record([(lambda s: -1e-3 + 0 * s, 0.0), ramp]), 100e-9, self.P)
+
+    def test_garbled_fails(self):
+        self.assertEqual(settle.main([write(["time i", "0 1", "1e-9 zz"]), "--t0", "0", "--period", "25e-9"]), 1)
+        self.assertEqual(settle.main(["/nonexistent/s.txt", "--t0", "0", "--period", "25e-9"]), 1)
+        self.assertEqual(settle.main([write(["time i", "0 1", "1e-9 1"]), "--t0", "0", "--period", "25e-9"]), 1)
+
+
+import coef  # noqa: E402
+
+
+class TestCoef(unittest.TestCase):
+    @staticmethod
+    def ring(a_dac=0.4, c=1.0, g=2.0, e1=1e-3, e2=2e-3, n=8, x1_0=0.0, x2_0=0.0):
+        x1, x2 = [x1_0], [x2_0]
+        x1n = (1 - e1) * x1_0 + a_dac
+        for _ in range(n):
+            x1.append(x1n)
+            x2.append((1 - e2) * x2[-1] + c * x1n)
+            x1n = (1 - e1) * x1n - g * x2[-1]
+        return np.array(x1), np.array(x2)
+
+    def test_known_answer(self):
+        for g in (1.84, 2.0048, 2.16):
+            out = coef.fit_ring(*self.ring(g=g, c=0.98, a_dac=0.39, e1=1.5e-3, e2=0.7e-3))
+            self.assertAlmostEqual(out["g"], g, places=9)
+            self.assertAlmostEqual(out["c"], 0.98, places=9)
+            self.assertAlmostEqual(out["a_dac"], 0.39, places=9)
+            self.assertAlmostEqual(out["leak1"], 1.5e-3, places=9)
+            self.assertAlmostEqual(out["leak2"], 0.7e-3, places=9)
+
+    def test_unequal_leaks_both_orders(self):
+        a = coef.fit_ring(*self.ring(e1=3e-3, e2=1e-3))
+        b = coef.fit_ring(*self.ring(e1=1e-3, e2=3e-3))
+        self.assertAlmostEqual(a["leak1"], 3e-3, places=9)
+        self.assertAlmostEqual(a["leak2"], 1e-3, places=9)
+        self.assertAlmostEqual(b["leak1"], 1e-3, places=9)
+        self.assertAlmostEqual(b["leak2"], 3e-3, places=9)
+
+    def test_swapped_x2_wires_give_negative_g_and_c(self):
+        x1, x2 = self.ring()
+        out = coef.fit_ring(x1, -x2)
+        self.assertAlmostEqual(out["g"], -2.0, places=9)
+        self.assertAlmostEqual(out["c"], -1.0, places=9)
+
+    def test_dead_or_garbled_fails(self):
+        x1, x2 = self.ring(a_dac=0.001)
+        with self.assertRaises(coef.MeasureError):
+            coef.fit_ring(x1, x2)
+        x1, x2 = self.ring()
+        x1[3] = np.nan
+        with self.assertRaises(coef.MeasureError):
+            coef.fit_ring(x1, x2)
+        with self.assertRaises(coef.MeasureError):
+            coef.fit_ring(x1[:3], x2[:3])
+        rng = np.random.default_rng(4)
+        with self.assertRaises(coef.MeasureError):
+            coef.fit_ring(0.4 * rng.standard_normal(8) + 0.3, 0.4 * rng.standard_normal(8))
+
+    def test_sample_times(self):
+        # a ramp record read at clock 3 (phi1 rises at 0.55 ns + 75 ns, read 11 ns later)
+        t = np.linspace(0, 200e-9, 2001)
+        v = coef.sample(t, t * 1e6, [3])     # 1 V a microsecond, in full-scale units of 0.5 V
+        self.assertAlmostEqual(v[0], (0.55e-9 + 75e-9 + 11e-9) * 1e6 / 0.5, places=6)
+        with self.assertRaises(coef.MeasureError):
+            coef.sample(t, t, [10])
+
+
+import whole_check as wc  # noqa: E402
+
+
+class TestWholeCheck(unittest.TestCase):
+    VDD = 1.2
+
+    def record(self, n_clk, per_clock, x1=None, x2=None):
+        """per_clock: dict name -> list of 0/1 per clock (outputs after edge n; bs as held before edge n+1)."""
+        t = np.arange(0, (n_clk + 1) * wc.T_CLK, 0.1e-9)
+        rec = {"time": t, "x1": x1(t) if x1 else 0 * t, "x2": x2(t) if x2 else 0 * t}
+        clk = np.floor((t - wc.PHI1_RISE - 0.3e-9) / wc.T_CLK).astype(int)   # outputs change 0.3 ns after the edge
+        clk_bs = np.floor((t - wc.PHI1_RISE - 1.5e-9) / wc.T_CLK).astype(int)  # bs set 1 ns into the clock
+        for name in wc.DIGITAL:
+            vals = np.array(per_clock.get(name, [0] * n_clk))
+            idx = clk_bs if name == "bs" else clk
+            rec[name] = self.VDD * vals[np.clip(idx, 0, n_clk - 1)]
+        return rec
+
+    def code_bits(self, codes):
+        return {f"t{b}": [(c >> b) & 1 for c in codes] for b in range(5)}
+
+    def test_windows_and_decisions(self):
+        n = 12
+        codes = [16] * 4 + [8] * 4 + [12] * 4          # step 0 down 8 at clock 4, step 1 up 4 at clock 8
+        pc = self.code_bits(codes)
+        pc["win_end"] = [0, 0, 0, 0, 1, 0, 0, 0, 1, 0, 0, 0]
+        pc["win_ok"] = [0, 0, 0, 0, 1, 0, 0, 0, 1, 0, 0, 0]
+        cl = wc.clocks_of(self.record(n, pc), self.VDD, 1, n - 1)
+        w = wc.windows(cl)
+        self.assertEqual([(x["clock"], x["decision"], x["step"]) for x in w], [(4, -1, 0), (8, +1, 1)])
+        model = [dict(k=0, valid=True, decision=-1), dict(k=1, valid=True, decision=+1)]
+        self.assertEqual(wc.decisions_matched(w, model), 2)
+        # the model's decisions swapped in sign: no match; one swapped: one
+        self.assertEqual(wc.decisions_matched(w, [dict(k=0, valid=True, decision=+1), dict(k=1, valid=True, decision=-1)]), 0)
+        self.assertEqual(wc.decisions_matched(w, [dict(k=0, valid=True, decision=-1), dict(k=1, valid=True, decision=0)]), 1)
+
+    def test_invalid_hold_does_not_count(self):
+        n = 12
+        pc = self.code_bits([16] * n)
+        pc["win_end"] = [0, 0, 0, 1, 0, 0, 1, 0, 0, 1, 0, 0]
+        pc["win_ok"] = [0, 0, 0, 0, 0, 0, 1, 0, 0, 1, 0, 0]    # step 0 retried, then holds
+        cl = wc.clocks_of(self.record(n, pc), self.VDD, 1, n - 1)
+        w = wc.windows(cl)
+        self.assertEqual([x["step"] for x in w], [0, 0, 1])
+        hold = [dict(k=0, valid=True, decision=0), dict(k=1, valid=True, decision=0)]
+        self.assertEqual(wc.decisions_matched(w, hold), 2)
+        pc["win_ok"] = [0] * n                                     # dead: both windows invalid
+        w = wc.windows(wc.clocks_of(self.record(n, pc), self.VDD, 1, n - 1))
+        self.assertEqual(wc.decisions_matched(w, hold), 0)
+
+    def test_v_sampling(self):
+        n = 10
+        bs = [1, 0, 0, 1, 1, 0, 0, 1, 1, 0]
+        seen_ok = [0] + bs[:-1]          # registered at edge n: bs held during clock n-1
+        cl = wc.clocks_of(self.record(n, {"bs": bs, "v_seen": seen_ok}), self.VDD, 1, n - 1)
+        self.assertEqual(wc.v_sampling_differences(cl, 1), 0)
+        stale = [0, 0] + bs[:-2]         # one clock stale (the fault of the design review's R1)
+        cl = wc.clocks_of(self.record(n, {"bs": bs, "v_seen": stale}), self.VDD, 1, n - 1)
+        self.assertGreater(wc.v_sampling_differences(cl, 1), 3)
+
+    def test_peak_swing_both_orders(self):
+        t = np.linspace(0, 1e-6, 10001)
+        rec = {"time": t, "x1": 0.4 * np.sin(2 * np.pi * 1e7 * t), "x2": -0.25 * np.cos(2 * np.pi * 1e7 * t)}
+        p, which, p1, p2 = wc.peak_swing(rec, 0, 1e-6)
+        self.assertAlmostEqual(p, 0.4, delta=1e-3)
+        self.assertEqual(which, "x1")
+        rec["x1"], rec["x2"] = rec["x2"], rec["x1"]
+        p, which, p1, p2 = wc.peak_swing(rec, 0, 1e-6)
+        self.assertAlmostEqual(p, 0.4, delta=1e-3)
+        self.assertEqual(which, "x2")
+        with self.assertRaises(wc.MeasureError):
+            wc.peak_swing(rec, 2e-6, 3e-6)
+
+    def test_garbled_fails(self):
+        rec = self.record(6, {})
+        del rec["win_ok"]
+        with self.assertRaises(wc.MeasureError):
+            wc.clocks_of(rec, self.VDD, 1, 5)
+        rec = self.record(6, {})
+        rec["cal_done"] = 0 * rec["cal_done"] + 0.6          # a bridge output between the rails
+        with self.assertRaises(wc.MeasureError):
+            wc.clocks_of(rec, self.VDD, 1, 5)
+        with self.assertRaises(wc.MeasureError):
+            wc.clocks_of(self.record(6, {}), self.VDD, 1, 40)
+
+
+import follow  # noqa: E402
+
+
+class TestFollow(unittest.TestCase):
+    VDD = 1.2
+
+    def record(self, sign=1.0, bits_mode="sd", done_clock=40, n_clk=200, x1amp=0.3, x2amp=0.2):
+        """A first-order sigma-delta of a 500 kHz, 0.25 V tone as the latch output, on the bench's clock."""
+        t = np.arange(0, n_clk * 25e-9, 0.1e-9)
+        u = 0.25 * np.sin(2 * np.pi * 500e3 * t)
+        n = np.arange(n_clk)
+        un = 0.25 * np.sin(2 * np.pi * 500e3 * (follow.PHI1 + n * 25e-9 + 11.5e-9)) / 0.5
+        acc, bits = 0.0, []
+        rng = np.random.default_rng(7)
+        for k in range(n_clk):
+            if bits_mode == "sd":
+                v = 1.0 if acc + un[k] >= 0 else -1.0
+                acc += un[k] - v
+            elif bits_mode == "random":
+                v = 1.0 if rng.random() > 0.5 else -1.0
+            else:
+                v = 1.0
+            bits.append(sign * v)
+        # bit k is decided at the end of phi1 of clock k and held until the end of phi1 of clock k+1
+        k_of_t = np.floor((t - follow.PHI1 - 12.5e-9) / 25e-9).astype(int)
+        bs = np.where(k_of_t >= 0, (np.array(bits)[np.clip(k_of_t, 0, n_clk - 1)] > 0) * self.VDD, 0.0)
+        cd = np.where(t > follow.PHI1 + done_clock * 25e-9 + 1e-9, self.VDD, 0.0)
+        x1 = x1amp * np.sin(2 * np.pi * 3e6 * t)
+        x2 = -x2amp * np.cos(2 * np.pi * 3e6 * t)
+        return {"time": t, "bs": bs, "cal_done": cd, "u": u, "x1": x1, "x2": x2}
+
+    def test_follows_with_right_sign(self):
+        r = follow.measure(self.record(), self.VDD)
+        self.assertGreater(r["follow"], 0.85)
+        self.assertEqual(r["start"], 40 + 8)    # cal_done rises 1 ns after edge 40
+
+    def test_wrong_sign_and_no_signal(self):
+        self.assertLess(follow.measure(self.record(sign=-1.0), self.VDD)["follow"], -0.85)
+        self.assertLess(abs(follow.measure(self.record(bits_mode="random"), self.VDD)["follow"]), 0.4)
+
+    def test_peaks_both_orders(self):
+        r = follow.measure(self.record(x1amp=0.3, x2amp=0.2), self.VDD)
+        self.assertAlmostEqual(r["peak"], 0.3, delta=2e-3)
+        self.assertAlmostEqual(r["peak_x2"], 0.2, delta=2e-3)
+        r = follow.measure(self.record(x1amp=0.2, x2amp=0.35), self.VDD)
+        self.assertAlmostEqual(r["peak"], 0.35, delta=2e-3)
+        self.assertAlmostEqual(r["peak_x1"], 0.2, delta=2e-3)
+
+    def test_dead_or_garbled_fails(self):
+        with self.assertRaises(follow.MeasureError):
+            follow.measure(self.record(bits_mode="stuck"), self.VDD)
+        with self.assertRaises(follow.MeasureError):
+            follow.measure(self.record(done_clock=10_000), self.VDD)
+        self.assertEqual(follow.main([write(["time bs cal_done u x1", "0 0 0 0 0"]), "--vdd", "1.2"]), 1)
+        self.assertEqual(follow.main(["/nonexistent/lp.txt", "--vdd", "1.2"]), 1)

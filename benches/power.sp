@@ -1,0 +1,49 @@
+LEYRA supply power while converting (row power, tt)
+* The transistor core converts a -6 dBFS tone at 10.27 MHz in bandpass with trim code 16. The
+* logic's outputs are bench sources here (cal 0, rst for the first two clocks, kick 0, mode_bp 1):
+* the logic's own power is that of about 80 flip-flops and is not in this figure. Power is vdd
+* times the mean vdd current over clocks 20 to 40 (references and the 10 uA bias come from their own
+* sources). Alive: the bitstream must toggle and the OTAs draw current, or no figure is printed.
+.include $ROOT/cells/int1.sp
+.include $ROOT/cells/int2.sp
+.include $ROOT/cells/leyra_core.sp
+.option method=gear reltol=1e-4
+.param tone_amp=0.125 tone_hz=10.2734375e6
+.include $ROOT/benches/pins.inc
+ven ens 0 {vdd}
+ren ens en 100
+vcal cals 0 0
+rcal cals cal 100
+vmode modes 0 {vdd}
+rmode modes mode_bp 100
+vrst rsts 0 pwl(0 {vdd} 50.2n {vdd} 50.3n 0)
+rrst rsts rst 100
+vkick kicks 0 0
+rkick kicks kick 100
+vt4 t4s 0 {vdd}
+rt4 t4s t4 100
+vt3 t3s 0 0
+rt3 t3s t3 100
+vt2 t2s 0 0
+rt2 t2s t2 100
+vt1 t1s 0 0
+rt1 t1s t1 100
+vt0 t0s 0 0
+rt0 t0s t0 100
+.save i(vdd) v(bs)
+.tran 0.1n 1000.55n
+.control
+run
+meas tran ivdd avg i(vdd) from=500.55n to=1000.55n
+meas tran bsmin min v(bs) from=500.55n to=1000.55n
+meas tran bsmax max v(bs) from=500.55n to=1000.55n
+let swing = bsmax - bsmin
+let idd = -ivdd
+if (swing gt 0.8 * vdd) and (idd gt 1e-4)
+  let pmw = -ivdd * vdd * 1e3
+  echo "supply_mw = $&pmw"
+else
+  echo "power: the core is not converting (bitstream or bias dead); no figure"
+end
+.endc
+.end

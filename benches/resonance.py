@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""LEYRA resonance bench (rows resonance, resonance_mismatch, model_agreement; command bench).
+
+1. Coefficients from charge-transfer transients of the transistor core at this corner and sample
+   (loop-open rings at trim codes 0, 16, 31; benches/rings.py, meas/coef.py).
+2. The model's search on them (model/leyra_model.py) gives the trim code, the model's resonance at
+   that code, and the model's resonance at code 16 before trim (printed as
+   model_untrimmed_error_khz: a figure of the model, not of the transistors).
+3. One transistor ring at the model's code: x1 read once a clock over 140 clocks after the kick, the
+   frequency fitted (meas/resfit.py). No figure if the ring is dead.
+4. error_khz = |f0 (transistors) - 10 MHz|; agreement_khz = |f0 (model) - f0 (transistors)|.
+"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "meas"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import numpy as np  # noqa: E402
+
+import coef as coefm  # noqa: E402
+import resfit  # noqa: E402
+import rings  # noqa: E402
+import spicerun as sr  # noqa: E402
+from model.leyra_model import F_IF, FS, Coefficients, resonance_hz, search  # noqa: E402
+
+MIN_RING = 0.05     # full-scale units: the ring must still be this large at its last sample
+
+
+def main():
+    header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
+    folder = sr.env("SIGNOFF_DIR")
+    co, cfigs = rings.measure_coefficients(folder, header, netlist)
+    mean = lambda key: float(np.mean([v[key] for v in co.values()]))
+    cf = Coefficients(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=co[0]["g"], g_c16=co[16]["g"],
+                      g_c31=co[31]["g"], c_bp=mean("c"), leak1=mean("leak1"), leak2=mean("leak2"))
+    for key in ("a_dac", "c", "leak1", "leak2"):
+        print(f"coef_{key} = {mean(key):.6f}")
+    for k in (0, 16, 31):
+        print(f"coef_g_c{k} = {co[k]['g']:.6f}")
+    r = search(cf)
+    if r.failed:
+        raise sr.BenchError("the model's search failed on these coefficients")
+    f_model = resonance_hz(cf, r.final_code)
+    print(f"model_untrimmed_error_khz = {(resonance_hz(cf, 16) - F_IF) / 1e3:.2f}")
+    print(f"model_code = {r.final_code}")
+    print(f"model_f0_mhz = {f_model / 1e6:.6f}")
+    x1, rfigs = rings.ring_at(folder, header, netlist, r.final_code)
+    fit = resfit.fit(x1, FS, min_amp=MIN_RING)
+    if "probe_cap" in cfigs and "probe_cap" in rfigs:
+        print(f"same_seed_cap_delta_af = {abs(cfigs['probe_cap'] - rfigs['probe_cap']) * 1e18:.3f}")
+    print(f"ring_last_amp_fs = {fit['amp_last']:.4f}")
+    print(f"f0_mhz = {fit['f0'] / 1e6:.6f}")
+    print(f"error_signed_khz = {(fit['f0'] - F_IF) / 1e3:.2f}")
+    print(f"error_khz = {abs(fit['f0'] - F_IF) / 1e3:.2f}")
+    print(f"agreement_khz = {abs(f_model - fit['f0']) / 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sr.BenchError, coefm.MeasureError, resfit.MeasureError) as e:
+        print(f"resonance: {e}", file=sys.stderr)
+        sys.exit(1)

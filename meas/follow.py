@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Does a lowpass bitstream follow its input with the right sign, and how far do the integrators swing?
+
+The record (wrdata: header line, then rows) holds the time and the columns bs (the comparator's
+latch, 0 / vdd), cal_done (0 / vdd), u (the differential input, V), x1 and x2 (V). Clock n's phi1
+rises at 0.55 ns + n 25 ns. From the first clock with cal_done high (read 20 ns after the edge)
+plus a settling margin to the end of the record:
+
+    b[n]  = +1 / -1, the latch read 0.3 ns before edge n+1 (the decision of clock n)
+    u[n]  = the input at the end of phi1 of clock n (11.5 ns after edge n), where the summer samples it
+    follow = corr( moving_average_8(b), u )     (Pearson, over the same clocks)
+
+Prints follow (1 for a faithful bitstream, -1 for one of the wrong sign, near 0 for none), and the
+peak |x1|, |x2| and their larger. Exits non-zero, printing no figure, on a missing or garbled record,
+a circuit that never raised cal_done, or a bitstream that does not toggle.
+
+    follow.py FILE --vdd 1.2 [--margin 8] [--prefix lp_]
+"""
+import argparse
+import sys
+
+import numpy as np
+
+T_CLK = 25e-9
+PHI1 = 0.55e-9
+AVERAGE = 8
+COLUMNS = ["time", "bs", "cal_done", "u", "x1", "x2"]
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read(path):
+    try:
+        with open(path) as f:
+            names = f.readline().split()
+            data = np.loadtxt(f, ndmin=2)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed row ({e})") from e
+    if names != COLUMNS or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: columns {names}, {COLUMNS} expected")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def measure(rec, vdd, margin=8):
+    t = rec["time"]
+    n_all = np.arange(int((t[-1] - PHI1 - 20e-9) // T_CLK) + 1)
+    done = np.interp(PHI1 + n_all * T_CLK + 20e-9, t, rec["cal_done"]) > vdd / 2
+    if not np.any(done):
+        raise MeasureError("cal_done never rose: the circuit did not convert")
+    start = int(n_all[np.argmax(done)]) + margin
+    n = np.arange(start, int((t[-1] - PHI1 + 0.3e-9) // T_CLK) - 1)
+    if len(n) < 4 * AVERAGE:
+        raise MeasureError("too few converting clocks in the record")
+    b = np.where(np.interp(PHI1 + (n + 1) * T_CLK - 0.3e-9, t, rec["bs"]) > vdd / 2, 1.0, -1.0)
+    if np.sum(np.abs(np.diff(b))) < 20:
+        raise MeasureError("the bitstream does not toggle")
+    u = np.interp(PHI1 + n * T_CLK + 11.5e-9, t, rec["u"])
+    m = np.convolve(b, np.ones(AVERAGE) / AVERAGE, mode="valid")
+    uc = u[AVERAGE // 2: AVERAGE // 2 + len(m)]       # the average of b[i..i+7] is centred on i + 3.5
+    if np.std(uc) == 0 or np.std(m) == 0:
+        raise MeasureError("flat input or flat average")
+    follow = float(np.corrcoef(m, uc)[0, 1])
+    sel = t >= PHI1 + start * T_CLK
+    p1, p2 = float(np.max(np.abs(rec["x1"][sel]))), float(np.max(np.abs(rec["x2"][sel])))
+    return dict(follow=follow, peak_x1=p1, peak_x2=p2, peak=max(p1, p2), start=start)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("file")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--margin", type=int, default=8)
+    ap.add_argument("--prefix", default="lp_")
+    a = ap.parse_args(argv)
+    try:
+        r = measure(read(a.file), a.vdd, a.margin)
+    except MeasureError as e:
+        print(f"follow: {e}", file=sys.stderr)
+        return 1
+    p = a.prefix
+    print(f"{p}convert_from_clock = {r['start'] - a.margin}")
+    print(f"{p}follow = {r['follow']:.4f}")
+    print(f"{p}peak_x1_v = {r['peak_x1']:.4f}")
+    print(f"{p}peak_x2_v = {r['peak_x2']:.4f}")
+    print(f"{p}peak_v = {r['peak']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

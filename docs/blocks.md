@@ -55,6 +55,16 @@ analog cell meets a gate (an inverter) of that cell first.
 | t4 .. t0 | trim code in force, t4 the MSB; code 16 = g of 2.0 nominal |
 | en | pin, straight to bias and clkgen (power-down when 0) |
 
+Bench-only outputs of the logic (not pins of the IP): win_end (1 for one clock when a window's
+decision is made), win_ok (that window's validity), v_seen (the v the logic registered at the last
+phi1 edge, for the check of the design review's R1).
+
+The co-simulation wrapper (Verilog top for ngspice's d_cosim) has one input and one output vector,
+first node = MSB:
+
+    din  [5] clk (phi1)  [4] rst_n  [3] en  [2] mode  [1] trim_preset  [0] v
+    dout [12:8] t4..t0  [7] cal_done  [6] cal  [5] rst  [4] kick  [3] mode_bp  [2] win_end  [1] win_ok  [0] v_seen
+
 ## Cells and ports (one subcircuit a file, cells/NAME.sp; no .include inside a cell file)
 
     .subckt bias   ibias en vrefp vrefn vcm vcmi ib_ota1 ib_ota2 vdd vss
