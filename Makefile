@@ -8,7 +8,8 @@
 #   make rtl     the calibration logic for ngspice's d_cosim: build/rtl/leyra_cal_top.so
 #   make logic   the logic's self-checking bench (Icarus) against the model; fails on any miss
 #   make lint    Verilator lint of the logic, all warnings
-#   make unit    the Python tests alone (python -m unittest), then the list of known misses
+#   make unit    the stability bench's generated part checked current, the Python tests
+#                (python -m unittest), then the list of known misses
 #   make model   prints the model's scaled coefficients and a nominal search
 #   make char    the sizing tables (char/tables), from ngspice sweeps
 
@@ -48,6 +49,7 @@ lint:
 	verilator --lint-only -Wall --top-module leyra_cal_top $(RTL_SRC)
 
 unit: venv
+	$(PY) benches/gen_stab.py --check
 	$(PY) -m unittest discover -s tests -p "test_*.py"
 	@echo "== listed misses of the project's own tests (tests/misses.md):"
 	@sed -n '/^| test/,$$p' tests/misses.md

@@ -46,6 +46,7 @@ rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
 xcore inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd 0 leyra_core
+.include $ROOT/benches/opstart.inc
 .save i(vdd)
 .tran 1n 3u
 .control

@@ -22,10 +22,4 @@ rp1 p1s phi1 50
 vp2 p2s 0 pulse(0 {vdd} 13.05n 0.1n 0.1n 11.8n 25n)
 rp2 p2s phi2 50
 xcore inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd 0 leyra_core
-* Starting point for the operating point: switched-capacitor nodes have no DC path of their own
-* (rshunt gives each 1e12 ohm to ground), and the OTAs' bias diodes and CMFB control nodes need a
-* start near their working point or the operating point fails (timestep too small).
-.option rshunt=1e12
-.ic v(xcore.vcm)=0.6 v(xcore.vcmi)=0.35 v(xcore.ib1)=0.7 v(xcore.ib2)=0.7
-+ v(xcore.xint1.sp)=0.35 v(xcore.xint1.sn)=0.35 v(xcore.xint2.tp)=0.35 v(xcore.xint2.tn)=0.35
-+ v(xcore.xint1.xota.vctl)=0.45 v(xcore.xint2.xota.vctl)=0.45
+.include $ROOT/benches/opstart.inc

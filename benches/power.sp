@@ -30,17 +30,18 @@ vt1 t1s 0 0
 rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
-.save i(vdd) v(bs)
+.save i(vdd) v(bs) v(vdd)
 .tran 0.1n 1000.55n
 .control
 run
 meas tran ivdd avg i(vdd) from=500.55n to=1000.55n
 meas tran bsmin min v(bs) from=500.55n to=1000.55n
 meas tran bsmax max v(bs) from=500.55n to=1000.55n
+meas tran vddv avg v(vdd) from=500.55n to=1000.55n
 let swing = bsmax - bsmin
 let idd = -ivdd
-if (swing gt 0.8 * vdd) and (idd gt 1e-4)
-  let pmw = -ivdd * vdd * 1e3
+if (swing gt 0.8 * vddv) and (idd gt 1e-4)
+  let pmw = -ivdd * vddv * 1e3
   echo "supply_mw = $&pmw"
 else
   echo "power: the core is not converting (bitstream or bias dead); no figure"

@@ -21,7 +21,7 @@ PHI1 = 0.55e-9
 CTRL = 0.2e-9           # the logic's outputs move 0.2 ns after phi1 rises (bridge delays)
 RESET_FIRST = 10        # clocks of reset before the first kick (CMFB settling from the operating point)
 RESET_NEXT = 3
-RING = 6                # samples read after each kick
+RING = 8                # samples read after each kick (three unknowns an integrator: coefficient, leak, offset)
 # Simulator settings of the whole-core runs: trapezoidal integration with a loose truncation-error
 # control (trtol 20, also for the XSPICE bridges and the co-simulated logic: xtrtol, without which
 # ngspice drops trtol to 1) and reltol 1e-3 keep a whole-core clock near a few seconds; the design
@@ -40,8 +40,8 @@ def pwl(points):
     for t, lv in points:
         val = "{vdd}" if lv == "vdd" else str(lv)
         if last is not None and val != last:
-            out.append(f"{t:.4e} {last}")
-            out.append(f"{t + 100e-12:.4e} {val}")
+            out.append(f"{t:.7e} {last}")
+            out.append(f"{t + 100e-12:.7e} {val}")
         elif last is None:
             out.append(f"0 {val}")
         last = val

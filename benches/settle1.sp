@@ -65,7 +65,7 @@ xsx2n x2n 0 cap_cmim w=11.49u l=11.49u
 * the summing nodes and the CMFB control nodes float in DC (caps only): a 1 Tohm shunt on every node
 * makes the operating point solvable, and the summing nodes start at vcmi, vctl mid-range
 .option rshunt=1e12
-.ic v(xi1.sp)=0.3 v(xi1.sn)=0.3 v(xi2.tp)=0.3 v(xi2.tn)=0.3 v(xi1.xota.vctl)=0.45 v(xi2.xota.vctl)=0.45
+.ic v(xi1.sp)=0.3 v(xi1.sn)=0.3 v(xi2.tp)=0.3 v(xi2.tn)=0.3 v(xi1.xb)=0.3 v(xi1.xota.vctl)=0.45 v(xi2.xota.vctl)=0.45
 .tran 10p 153.05n
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ def body(name, params):
     left = re.findall(r"\{\{[A-Z0-9_]+\}\}", text)
     if left:
         raise BenchError(f"{name}: unfilled fields {sorted(set(left))}")
-    return text.replace("$ROOT", ROOT)
+    return text  # $ROOT stays for inline(), which reads such includes (nested ones too)
 
 
 _INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.M | re.I)

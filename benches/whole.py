@@ -83,7 +83,7 @@ echo "probe_cap = $&capv"
 echo "whole_done = 1"
 .endc
 """
-    text = sr.deck("whole circuit", header, netlist, body.replace("$ROOT", sr.ROOT))
+    text = sr.deck("whole circuit", header, netlist, body)
     t0 = time.time()
     figs = sr.run(folder, "whole", text, ["whole_done"])
     wall = time.time() - t0

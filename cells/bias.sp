@@ -14,17 +14,16 @@
 * heads + 257 ohm/um at tt) from vrefp to vss, 50 mV a segment at vrefp = 0.85 V:
 *   vcm  = tap 12 = 12/17 x 0.85 = 0.600 V (= (vrefp + vrefn)/2, so the DAC's plates keep their
 *          common mode when they leave vcm for the references)
-*   vcmi = tap 7  =  7/17 x 0.85 = 0.350 V
-* The string's nets are named by tap number (tK sits at K x 50 mV); vcm and vcmi replace t12 and t7.
-* To move vcmi to tap K: rename vcmi back to t7 in lines xr8/xr7, and tK to vcmi in the two lines
-* that touch tK (K = 6 gives 0.30 V, K = 8 gives 0.40 V).
+*   vcmi = tap 6  =  6/17 x 0.85 = 0.300 V (the PMOS input pairs' common mode: their tail keeps
+*          0.26 V at ss_cold; sizing tables, design review R8)
+* The string's nets are named by tap number (tK sits at K x 50 mV); vcm and vcmi replace t12 and t6.
 * Taps follow vrefp, not vdd, so they hold over 1.14 to 1.26 V. The string takes 63 uA from vrefp
 * (0.6 mV across the bench's 10 ohm). Its power-down switch is an NMOS at the bottom (about 55 ohm
 * at tt, 70 ohm at ss_cold); the bottom segment is 55 ohm short (l 2.63 um) to keep the ratio.
 * Decoupling: 6 pF cap_cmim on vcm and on vcmi. With the string between them the slower of the two
 * time constants is 33 ns at tt (a single tap would be 3 kohm x 6 pF): start-up to within 2 mV
 * of the 0.25 V (vcm) and 0.5 V (vcmi) steps from power-down takes 0.18 us at tt, 0.21 us at
-* ss_cold, 0.14 us at ff_hot (benches/biasck.sp); vcm 0.5991 V, vcmi 0.3488 V (tt). A load charge of
+* ss_cold, 0.14 us at ff_hot (benches/biasck.sp); vcm 0.5991 V, vcmi 0.3488 V (tt, measured with vcmi at tap 7 before it moved to tap 6). A load charge of
 * 10 fC moves a tap by 1.7 mV, back within a clock. Power-down current from vdd: 9 nA at ff_hot.
 * vrefp and vrefn: 10 pF each (a DAC plate takes 50 fC a clock: 5 mV dip, refilled through the
 * bench's 10 ohm with tau 0.1 ns). cap_cmim: 63.2 um square = 6.0 pF, 81.6 um square = 10.0 pF
@@ -32,14 +31,15 @@
 *
 * Power-down (en = 0): the ibias node (the gate of every mirror NMOS) is shunted to vss, the string
 * is opened at its bottom (every tap then sits at vrefp through the string: no node floats), no
-* current flows from vdd but leakage. en meets an inverter first.
+* current flows from vdd but leakage; ib_ota1 and ib_ota2 are pulled to vdd, so every PMOS source in the
+* OTAs has VSG = 0. en meets an inverter first.
 
 .subckt bias ibias en vrefp vrefn vcm vcmi ib_ota1 ib_ota2 vdd vss
 
 * ---- en buffer
 xe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ unit inverter
 xe1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xe2n enx enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ drives the 20 um string switch
+xe2n enx enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ drives the 20 um string switch and the two pull-ups
 xe2p enx enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- current mirror (units 1.25 x 1.2 um)
@@ -54,6 +54,11 @@ xmb2 ib_ota2 ibias vss vss sg13_lv_nmos w=1.25u l=1.2u as=0.425p ad=0.425p ps=3.
 xmb3 ib_ota2 ibias vss vss sg13_lv_nmos w=1.25u l=1.2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xmb4 ib_ota2 ibias vss vss sg13_lv_nmos w=1.25u l=1.2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 * power-down shunt: takes the bench's 10 uA to vss and parks every mirror gate at 0 V
+* power-down pull-ups: with no current the OTAs' PMOS bias diodes float a subthreshold VSG below vdd, and
+* their sources (tails and output stages, about 550 um of PMOS an OTA) leaked 7 to 9 uA an OTA at ff_hot
+* (benches/pd.sp); tying ib_ota1 and ib_ota2 to vdd in power-down turns those sources fully off
+xpu1 ib_ota1 enx vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on while en = 0 (enx low); off (VSG = 0) while enabled
+xpu2 ib_ota2 enx vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms ibias enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 700 ohm at ss_cold: the pin sits at 3.3 to 3.6 mV in power-down (biasck)
 
 * ---- divider string: vrefp - t16 - ... - t1 - tb - (switch) - vss, 800 ohm a segment
@@ -66,9 +71,9 @@ xr12 vcm t11 vss rppd w=1u l=2.84u
 xr11 t11 t10 vss rppd w=1u l=2.84u
 xr10 t10 t9 vss rppd w=1u l=2.84u
 xr9 t9 t8 vss rppd w=1u l=2.84u
-xr8 t8 vcmi vss rppd w=1u l=2.84u
-xr7 vcmi t6 vss rppd w=1u l=2.84u
-xr6 t6 t5 vss rppd w=1u l=2.84u
+xr8 t8 t7 vss rppd w=1u l=2.84u
+xr7 t7 vcmi vss rppd w=1u l=2.84u
+xr6 vcmi t5 vss rppd w=1u l=2.84u
 xr5 t5 t4 vss rppd w=1u l=2.84u
 xr4 t4 t3 vss rppd w=1u l=2.84u
 xr3 t3 t2 vss rppd w=1u l=2.84u

@@ -3,12 +3,15 @@
 After a reset and one kick (the v = -1 DAC level into int1), the transistor integrators are read
 once a clock at the end of phi1 (int1 holds, int2 has integrated). In full-scale units (x / Vfs):
 
-    X2[j]   = alpha X2[j-1] + c X1[j]        int2: alpha = 1 - e2, its leak; c = Cc / Ci2
-    X1[j+1] = beta X1[j]   - g X2[j]         int1: beta = 1 - e1; g = Cg / Ci1
-    X1[0]   = beta X1[-1]  + a_dac            the kick
+    X2[j]   = alpha X2[j-1] + c X1[j] + o2   int2: alpha = 1 - e2, its leak; c = Cc / Ci2
+    X1[j+1] = beta X1[j]   - g X2[j] + o1    int1: beta = 1 - e1; g = Cg / Ci1
+    X1[0]   = beta X1[-1]  - g X2[-1] + a_dac + o1    the kick (X1[-1], X2[-1]: the reset's residue)
 
-Each pair of unknowns is solved by least squares over the first samples of the ring, which swing
-through zero alternately (X2 near 0 where X1 is large), so g and the leaks separate well.
+o1 and o2 are the steps that each OTA's input offset adds every clock (offset times the caps that
+swap between vcmi and the summing node, over the integrating cap): zero on the nominal netlist,
+several mV of full scale a clock with mismatch. Each integrator's three unknowns are solved by
+least squares over the first samples of the ring, which swing through zero alternately (X2 near 0
+where X1 is large), so g, the leaks and the offsets separate well.
 """
 import numpy as np
 
@@ -41,27 +44,28 @@ def sample(t, y, clocks, offset=SAMPLE_IN_PHI1):
 def fit_ring(x1, x2, min_kick=0.05):
     """Coefficients from one ring: x1, x2 hold the samples of clocks K, K+1, ..., K+J (K = kick).
 
-    Returns dict(a_dac, c, g, leak1, leak2). Raises on a dead ring (kick below min_kick full scale),
+    Returns dict(a_dac, c, g, leak1, leak2, o1, o2). Raises on a dead ring (a kick below min_kick of full scale),
     too few samples, or a ring that does not fit the two-integrator equations.
     """
     x1 = np.asarray(x1, dtype=float)
     x2 = np.asarray(x2, dtype=float)
-    if len(x1) != len(x2) or len(x1) < 5:
-        raise MeasureError("at least five samples of each integrator are needed")
+    if len(x1) != len(x2) or len(x1) < 6:
+        raise MeasureError("at least six samples of each integrator are needed")
     if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
         raise MeasureError("non-finite sample")
     k1, k2 = x1[1:], x2[1:]           # clocks K+1 ... K+J: X1[0..], X2[0..]
-    if abs(k1[0]) < min_kick:
-        raise MeasureError(f"dead ring: first sample {k1[0]:.4f} of full scale")
     # int2: X2[j] = alpha X2[j-1] + c X1[j], j = 0..J-1 (X2[-1] = x2 at the kick clock)
-    a2 = np.column_stack([x2[:-1], k1])
-    (alpha, c), res2, *_ = np.linalg.lstsq(a2, k2, rcond=None)
-    # int1: X1[j+1] = beta X1[j] - g X2[j]
-    a1 = np.column_stack([k1[:-1], -k2[:-1]])
-    (beta, g), res1, *_ = np.linalg.lstsq(a1, k1[1:], rcond=None)
-    a_dac = k1[0] - beta * x1[0]
+    a2 = np.column_stack([x2[:-1], k1, np.ones(len(k1))])
+    (alpha, c, o2), res2, *_ = np.linalg.lstsq(a2, k2, rcond=None)
+    # int1: X1[j+1] = beta X1[j] - g X2[j] + o1
+    a1 = np.column_stack([k1[:-1], -k2[:-1], np.ones(len(k1) - 1)])
+    (beta, g, o1), res1, *_ = np.linalg.lstsq(a1, k1[1:], rcond=None)
+    a_dac = k1[0] - beta * x1[0] + g * x2[0] - o1
+    if abs(a_dac) < min_kick:
+        raise MeasureError(f"dead ring: the kick moved x1 by {a_dac:.4f} of full scale")
     scale = np.max(np.abs(k1))
     for name, r, n in (("int2", res2, len(k2)), ("int1", res1, len(k1) - 1)):
         if len(r) and np.sqrt(r[0] / n) > 0.01 * scale:
             raise MeasureError(f"{name}: the samples do not follow the integrator equation")
-    return dict(a_dac=float(a_dac), c=float(c), g=float(g), leak1=float(1 - beta), leak2=float(1 - alpha))
+    return dict(a_dac=float(a_dac), c=float(c), g=float(g), leak1=float(1 - beta), leak2=float(1 - alpha),
+                o1=float(o1), o2=float(o2))

@@ -46,8 +46,10 @@ def read_bits(path, skip=0, count=None):
     return vals
 
 
-def sample_waveform(path, fs, t0, threshold):
-    """Bits of a logic waveform read once a clock at t0 + n / fs."""
+def sample_waveform(path, fs, t0, threshold, skip=0, count=None):
+    """Bits of a logic waveform read once a clock at t0 + n / fs, for n from skip on (count of them,
+    or to the end). A read point on an edge is refused; read points before skip (the start-up, where
+    the latch may sit at its initial level) are not read."""
     try:
         with open(path) as f:
             f.readline()
@@ -62,7 +64,11 @@ def sample_waveform(path, fs, t0, threshold):
     n = int(np.floor((t[-1] - t0) * fs)) + 1
     if n < 1:
         raise MeasureError(f"{path}: the waveform ends before the first read point")
-    ts = t0 + np.arange(n) / fs
+    ts = (t0 + np.arange(n) / fs)[skip:]
+    if count is not None:
+        ts = ts[:count]
+    if len(ts) == 0:
+        raise MeasureError(f"{path}: no read point after skipping {skip} clocks")
     ys = np.interp(ts, t, y)
     swing = np.max(y) - np.min(y)
     if np.any(np.abs(ys - threshold) < 0.1 * swing):
@@ -130,7 +136,7 @@ def main(argv=None):
                 a.threshold = a.vdd / 2
             if a.threshold is None:
                 raise MeasureError("--clock-phase needs --threshold or --vdd")
-            bits = sample_waveform(a.file, a.fs, a.clock_phase, a.threshold)[a.skip:]
+            bits = sample_waveform(a.file, a.fs, a.clock_phase, a.threshold, skip=a.skip)
             if a.count is not None:
                 if len(bits) < a.count:
                     raise MeasureError(f"{len(bits)} clocks after skipping {a.skip}, {a.count} needed")

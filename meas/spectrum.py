@@ -27,7 +27,7 @@ def main(argv=None):
     ap.add_argument("--title", default="LEYRA whole circuit, schematic, tt: -6 dBFS at 10.27 MHz")
     a = ap.parse_args(argv)
     try:
-        bits = sndr.sample_waveform(a.file, FS, 0.25e-9, a.vdd / 2)[a.skip:a.skip + a.count]
+        bits = sndr.sample_waveform(a.file, FS, 0.25e-9, a.vdd / 2, skip=a.skip, count=a.count)
         if len(bits) < a.count:
             raise sndr.MeasureError(f"{len(bits)} clocks, {a.count} needed")
         x = sndr.to_bipolar(bits)

@@ -61,6 +61,9 @@ def optimal_lowpass_gc(osr: float = 20.0) -> float:
     return 2.0 * (1.0 - math.cos(math.pi / osr / math.sqrt(3.0)))
 
 
+LEAK_MIN = -0.01                       # least per-clock leak taken as a measurement
+
+
 @dataclass(frozen=True)
 class Coefficients:
     """Loop figures; the whole-circuit and resonance benches pass measured ones."""
@@ -87,9 +90,12 @@ class Coefficients:
                 raise ValueError(f"coefficient {name} must be positive")
         if not self.g_c0 < self.g_c16 < self.g_c31:
             raise ValueError("trim array: g must rise with the code (g_c0 < g_c16 < g_c31)")
+        # A leak from finite gain is positive; a measured one may come out slightly negative (a ring
+        # that grows a fraction of a per mille a clock: int2 gave -0.0009 at ss_cold), so small
+        # negative leaks are taken as measured and anything past -1 % is refused as garbled.
         for name in ("leak1", "leak2"):
-            if not 0.0 <= getattr(self, name) < 0.5:
-                raise ValueError(f"{name} must be in [0, 0.5)")
+            if not LEAK_MIN <= getattr(self, name) < 0.5:
+                raise ValueError(f"{name} must be in [{LEAK_MIN}, 0.5)")
 
     # -- trim array --
     def g_of_code(self, code: int) -> float:

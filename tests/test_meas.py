@@ -106,6 +106,13 @@ class TestSndr(unittest.TestCase):
         self.assertEqual(list(got[:len(bits) - 1]), bits[:-1])
         with self.assertRaises(sndr.MeasureError):
             sndr.sample_waveform(path, 40e6, 25.95e-9, 0.6)
+        # a start-up level on the first read point: refused when read, not when skipped
+        rows2 = ["time bs", "0 0.6", "0.5e-9 0.6"] + rows[2:]
+        path2 = write(rows2)
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sample_waveform(path2, 40e6, 0.25e-9, 0.6)
+        got = sndr.sample_waveform(path2, 40e6, 0.25e-9, 0.6, skip=1, count=5)
+        self.assertEqual(list(got), bits[:5])
         with self.assertRaises(sndr.MeasureError):
             sndr.sample_waveform(write(["time bs", "0 x"]), 40e6, 0, 0.6)
 
@@ -217,14 +224,24 @@ import coef  # noqa: E402
 
 class TestCoef(unittest.TestCase):
     @staticmethod
-    def ring(a_dac=0.4, c=1.0, g=2.0, e1=1e-3, e2=2e-3, n=8, x1_0=0.0, x2_0=0.0):
+    def ring(a_dac=0.4, c=1.0, g=2.0, e1=1e-3, e2=2e-3, n=8, x1_0=0.0, x2_0=0.0, o1=0.0, o2=0.0):
         x1, x2 = [x1_0], [x2_0]
-        x1n = (1 - e1) * x1_0 + a_dac
+        x1n = (1 - e1) * x1_0 - g * x2_0 + a_dac + o1
         for _ in range(n):
             x1.append(x1n)
-            x2.append((1 - e2) * x2[-1] + c * x1n)
-            x1n = (1 - e1) * x1n - g * x2[-1]
+            x2.append((1 - e2) * x2[-1] + c * x1n + o2)
+            x1n = (1 - e1) * x1n - g * x2[-1] + o1
         return np.array(x1), np.array(x2)
+
+    def test_offsets(self):
+        # OTA offsets add a constant step a clock to each integrator (mismatch runs); signs both ways
+        for o1, o2 in ((0.02, -0.01), (-0.01, 0.02)):
+            out = coef.fit_ring(*self.ring(g=2.1, c=0.99, a_dac=0.38, o1=o1, o2=o2, x1_0=0.03, x2_0=-0.05))
+            self.assertAlmostEqual(out["g"], 2.1, places=9)
+            self.assertAlmostEqual(out["c"], 0.99, places=9)
+            self.assertAlmostEqual(out["a_dac"], 0.38, places=9)
+            self.assertAlmostEqual(out["o1"], o1, places=9)
+            self.assertAlmostEqual(out["o2"], o2, places=9)
 
     def test_known_answer(self):
         for g in (1.84, 2.0048, 2.16):
@@ -413,3 +430,39 @@ class TestFollow(unittest.TestCase):
             follow.measure(self.record(done_clock=10_000), self.VDD)
         self.assertEqual(follow.main([write(["time bs cal_done u x1", "0 0 0 0 0"]), "--vdd", "1.2"]), 1)
         self.assertEqual(follow.main(["/nonexistent/lp.txt", "--vdd", "1.2"]), 1)
+
+
+import branch  # noqa: E402
+
+
+class TestBranch(unittest.TestCase):
+    @staticmethod
+    def record(a=0.4, h3=0.0, n=80, k=17, amp=0.25, leak=0.0):
+        """x1 of an ideal integrator fed a u[n] with a third harmonic, as a stepped waveform."""
+        nn = np.arange(n)
+        u = amp * np.cos(2 * np.pi * k / 64 * nn) + h3 * amp * np.cos(3 * 2 * np.pi * k / 64 * nn + 0.3)
+        x = np.concatenate([[0.0], np.cumsum(a * u + leak)])
+        t = np.arange(0, (n + 1) * 25e-9, 0.5e-9)
+        idx = np.clip(np.floor((t - branch.PHI1 - 12.5e-9) / 25e-9).astype(int) + 1, 0, n)
+        return t, x[idx]
+
+    def test_known_answers(self):
+        r = branch.measure(self.record(h3=10 ** (-70 / 20)), self.record(a=0.4e-3), 4, 64, 17, 0.25)
+        self.assertAlmostEqual(r["a"], 0.4, delta=1e-3)
+        self.assertAlmostEqual(r["hd3_dbc"], -70.0, delta=0.5)
+        self.assertAlmostEqual(r["iso_db"], 60.0, delta=0.5)
+
+    def test_factor_two_and_order(self):
+        r = branch.measure(self.record(a=0.2), self.record(a=0.02), 4, 64, 17, 0.25)
+        self.assertAlmostEqual(r["a"], 0.2, delta=1e-3)
+        self.assertAlmostEqual(r["iso_db"], 20.0, delta=0.3)
+        r = branch.measure(self.record(a=0.4), self.record(a=0.2), 4, 64, 17, 0.25)
+        self.assertAlmostEqual(r["iso_db"], 6.02, delta=0.1)
+
+    def test_dead_or_garbled_fails(self):
+        with self.assertRaises(branch.MeasureError):
+            branch.measure(self.record(a=0.001), self.record(a=0.0), 4, 64, 17, 0.25)
+        with self.assertRaises(branch.MeasureError):
+            branch.measure(self.record(n=30), self.record(n=30), 4, 64, 17, 0.25)
+        self.assertEqual(branch.main([write(["time x1", "0 zz"]), write(["time x1", "0 0"])]), 1)
+        self.assertEqual(branch.main(["/nonexistent/a.txt", "/nonexistent/b.txt"]), 1)

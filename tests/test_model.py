@@ -221,6 +221,9 @@ class TestGarbledInput(unittest.TestCase):
         with self.assertRaises(ValueError):
             Coefficients(g_c16=1.5)                              # not rising with the code
         with self.assertRaises(ValueError):
+            Coefficients(leak2=-0.02)                            # a ring growing 2 % a clock: garbled
+        self.assertEqual(Coefficients(leak2=-0.0009).leak2, -0.0009)   # as measured at ss_cold
+        with self.assertRaises(ValueError):
             Coefficients().g_of_code(32)
         with self.assertRaises(ValueError):
             judge_window([1, -1, -1], 0)                         # short window

@@ -68,7 +68,8 @@ first node = MSB:
 ## Cells and ports (one subcircuit a file, cells/NAME.sp; no .include inside a cell file)
 
     .subckt bias   ibias en vrefp vrefn vcm vcmi ib_ota1 ib_ota2 vdd vss
-    .subckt ota    inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss
+    .subckt ota1   inp inn outp outn senp senn vcm ib p1 p1b p2 p2b rst vdd vss
+    .subckt ota2   inp inn outp outn senp senn vcm ib p1 p1b p2 p2b rst vdd vss
     .subckt trim   a b t4 t3 t2 t1 t0 vdd vss
     .subckt int1   inp inn x1p x1n x2p x2n dacp dacn vcm vcmi ib p1 p1b p1d p1db p2 p2b p2d p2db cal rst mode_bp t4 t3 t2 t1 t0 vdd vss
     .subckt int2   x1p x1n x2p x2n vcm vcmi ib p1 p1b p1d p1db p2 p2b p2d p2db rst mode_bp vdd vss
@@ -80,17 +81,27 @@ first node = MSB:
 
 Bias currents: `bias` sinks about 20 uA from each of ib_ota1 and ib_ota2 (an NMOS mirror drain in
 bias); the OTA sets the pin voltage with a diode-connected PMOS to vdd. With en low, bias sinks
-nothing, so every PMOS gate in the OTA rises to vdd and the OTA is off.
+nothing and pulls ib_ota1 and ib_ota2 to vdd, so every PMOS gate in the OTA sits at vdd and the OTA
+is off.
 
-Common modes: vcm = 0.6 V (input, summer, DAC, OTA outputs), vcmi (OTA inputs, about 0.35 V,
-chosen from the sizing tables). The summer's output common mode is the comparator's input common
-mode, vcm.
+Common modes: vcm = 0.6 V (input, summer, DAC, OTA outputs) and vcmi = 0.30 V (OTA inputs, PMOS
+input pairs; 0.35 V left too little headroom for integrator 1 at ss_cold), both taps of one rppd
+string from vrefp in the bias cell. The summer's output common mode is the comparator's input
+common mode, vcm.
+
+The two integrators need different OTA sizes, so the OTA is two cells, ota1 and ota2. Their extra
+ports: senp/senn, the CMFB's sense inputs (the integrator ties them to the outputs; the stability
+bench breaks the common-mode loop there), and rst, which shorts the first stage's outputs in reset.
+
+In cal the summer routes its x2 caps to x1 as well, so that the kick reaches the comparator at
+about 130 mV (with u and x2 parked it would be about 45 mV, and a 4% offset budget would be under
+2 mV); the u caps stay parked at vcm (R13).
 
 Benches probe inner nets by hierarchy: v(xcore.x1p), v(xcore.x2n), v(xcore.vcm), v(xcore.ib1).
 
 ## Leaf cells and levels
 
-Leaf cells (listed in the sign-off configuration): bias, ota, trim, ffsum, comp, dac, clkgen.
+Leaf cells (listed in the sign-off configuration): bias, ota1, ota2, trim, ffsum, comp, dac, clkgen.
 Levels above (included by the benches with `.include $ROOT/cells/NAME.sp`): int1, int2, leyra_core.
 
 ## Device rules

@@ -1,0 +1,24 @@
+# LEYRA review table
+
+The findings of the LEYRA design review of the architecture (R1 to R14) and of the second review
+of the plan (S1, S2: LEYRA design review, cases from a second reading of the plan), each with where
+it is tested and what came out, or why it is still pending. Figures name their run and source.
+
+| id | finding (short) | where it is tested | result |
+|---|---|---|---|
+| R1 | logic on phi2 read v while the comparator resolved | whole bench, every corner: v_sampling_differences (own row whole_v_sampling); the logic clocks on phi1 rising | 0 clocks at tt, ss_cold, ss_hot, ff_hot (whole, schematic + logic) |
+| R2 | kick sign reversed the search | logic bench: kick of both polarities, untrimmed errors of both signs; model tests of the slot convention | logic bench 0 failures of 44 cases; model tests pass |
+| R3 | threshold delays the first decision; codes wrap | model and logic bench: errors to +-450 kHz, both range ends, T = 2, 4 % offset, saturating codes; W_k = 20 2^k + 2 (T - 1) | logic bench 0 failures; model worst residual 19.57 kHz against the plan's 19 kHz (listed miss, tests/misses.md); the OTAs' DC gain (62 to 70 dB, schematic, first cut before the settling fix) is under the 70 dB design target: not re-measured on the current OTAs, left for the model's issue |
+| R4 | phase-1 loads not budgeted | stab prints both phase networks of each OTA; settle benches load each integrator with its next stage | stab met at every corner (figures in the datasheet); settle1 and settle2 met at every corner (9.60 and 9.52 ns worst, ss_hot) |
+| R5 | lowpass not buildable with the stated ports | whole_lp on transistors at every corner, peak x1 and x2 printed (own rows lowpass_follow, lowpass_swing); int2 takes mode, ffsum sets k2 by mode, int1 keeps a small g | whole_lp met at every corner: correlation 0.951 to 0.959, peak x1 0.317 to 0.372 V, peak x2 0.156 to 0.230 V (0.167 V at tt) (schematic + logic); model lowpass SNDR pending (model not built) |
+| R6 | "nothing seen" read as on frequency | logic bench: stuck and alternating comparator; whole bench prints each window's validity; benches print no figure when dead | logic bench 0 failures; whole: both windows valid at every corner |
+| R7 | searches lost on en edges | logic bench cases: clock stopped before en falls, rst_n released with en high, en dropped mid-search then trim_preset high | all pass (logic bench) |
+| R8 | one 0.6 V common mode leaves no headroom at ss_cold | design checks at ss_cold: every switch's Ron over its range, the OTAs' tail and pair margins; vcmi 0.30 V | tail margin over VDSAT 0.109 V (OTA 1) and 0.119 V (OTA 2) at ss_cold, no device out of saturation at +-0.5 V of ring (headroom check); worst switch time constant 6.5 % of the half-clock (CMFB reference to vcm, ron check, ss_cold); LEYRA design checks |
+| R9 | mode changes while enabled | logic bench mode-change cases (S2 replaces the restart clause) | logic bench passes; the whole-circuit run with a mode change is not built (pending row review_r9_whole_mode_change) |
+| R10 | noise budget missed referral factors | Ci2 = Cc = 1 pF, Miller caps 0.5 pF (OTA 1) in the cells; model noise from .noise | not built: the model's noise (labelled an estimate) comes with the full model (pending) |
+| R11 | CI time | one whole-circuit clock timed first (whole prints wall_s_per_clock); whole_typ has minutes = 180 | 3.8 s of wall time a whole-circuit clock at tt with about eight runs side by side (whole, first run of 2026-12-20), 5.3 to 10 s with 8 to 18 runs sharing the 8 cores; whole_typ about 80 minutes; CI time in the README |
+| R12 | DAC acted on the previous bit before the comparator resolved | DAC waits for rdy (dac cell); settle1 applies the DAC step 1.0 ns into phase 2 | settle1 met at every corner |
+| R13 | input leakage during calibration | branch design check: isolation with a -6 dBFS tone on; the whole bench keeps the tone on | isolation 127 dB at ss_cold with the committed input gate, 109.7 dB (tt) and 103.1 dB (ff_hot) with the first-cut gate, at the measurement's floor: >= 55 dB met; HD3 -59.0 dBc at ss_cold misses the -65 dBc design target (listed: design_check_hd3); the whole bench keeps the tone on through calibration and its decisions match the model's at every corner |
+| R14 | settle bench understated int1's step | settle1 steps 0.7 V with the DAC part delayed, settle2 0.4 V | settle1 9.60 ns, settle2 9.52 ns worst (ss_hot), limit 11 ns, design target 8 ns not met at the slow corners |
+| S1 | a dead lowpass mode could ship | whole_lp at every corner, own rows lowpass_follow and lowpass_swing | met at every corner: correlation 0.951 to 0.959 with the right sign, peak swing 0.317 to 0.372 V (whole_lp, schematic + logic) |
+| S2 | a change to lowpass during a search restarted a search that cannot succeed | logic ends the search on a change to lowpass; logic bench cases mode_to_lowpass_during_search and lowpass_to_bandpass_searches | both pass (logic bench) |
