@@ -4,7 +4,8 @@
 * 0.26 V), folded into NMOS cascodes (the NMOS devices only reach gm/gds 15-25 at these low drain voltages,
 * so the cascodes carry the gain), PMOS-cascoded top sources, NMOS common-source second stage with a PMOS
 * source load, Miller cap with an rppd zero resistor. Bias: ib sinks about 20 uA (the bias cell's mirror);
-* the diode XPB sets vbp, and with ib = 0 every PMOS source and then every NMOS bias diode is off.
+* the diode XPB sets vbp. In power-down the bias cell pulls ib to vdd, so every PMOS source and then every
+* NMOS bias diode is off (with ib only left without current they leaked 7 to 9 uA at ff_hot: design notes).
 * CMFB: switched-capacitor, sensing senp/senn, comparing with vcm. The control acts on all of the top
 * current through an NMOS-to-PMOS inversion (a direct SC sense on a stage-1 source has the wrong sign through
 * the inverting second stage): XNCM into the mirror XPCM, cascoded by XPCC so that XPCM works at the top
@@ -25,7 +26,7 @@
 * L = 0.13 um: its lower threshold), plus a PMOS where the node swings above 0.65 V.
 * Sized for integrator 2: phase 1 (beta 0.43, Cg of integrator 1 plus the summer, about 1.8 pF) sets both
 * speed and margin; 1.5 pF Miller cap from the noise budget. 36 MOSFETs.
-* bias: ib sinks 20 uA; the diode sets vbp = ib; ib = 0 turns every PMOS source off
+* bias: ib sinks 20 uA; the diode sets vbp = ib; ib at vdd (power-down) turns every PMOS source off
 XPB ib ib vdd vdd sg13_lv_pmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u  ; diode: 20 uA at 3.1 uA/um, L 0.3 (gm/ID 11 tt, 12 ss_cold); every PMOS source is a ratio of it
 XCDB vdd ib cap_cmim w=36.46u l=36.46u  ; 1999.8 fF, decouples vbp: the output sources' Cgd carry the output CM onto it (a 27 MHz pole, 15 deg of CM margin, without)
 XBPN nb ib vdd vdd sg13_lv_pmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u  ; 20 uA into the vbn diode

@@ -30,7 +30,7 @@ datasheet (docs/datasheet.md); what is not met or not built is in `signoff/pendi
 
 | row | limit | figure | corners | bench, source |
 |---|---|---|---|---|
-| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 36.9 dB (run on the cells before the settling fix, design notes; see Timing) | tt | whole_typ, schematic + logic |
+| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 36.47 dB (the CI run of 2026-12-20 on a clean clone; 36.9 dB on the cells before the settling fix) | tt | whole_typ, schematic + logic |
 | whole_decisions: top two trim decisions equal to the model's | 2 | 2 at every corner | all four | whole, schematic + logic vs model |
 | whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.401 to 0.429 V | all four | whole, schematic |
 | resonance: calibrated resonance error | <= 30 kHz | 4.50 to 13.91 kHz | all four | resonance, schematic (code from the model) |
@@ -52,7 +52,7 @@ datasheet (docs/datasheet.md); what is not met or not built is in `signoff/pendi
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
 measured from the schematic's charge transfers: -9.5 kHz at tt, -7.1 kHz at ss_cold, -18.7 kHz at ss_hot, -28.1 kHz at ff_hot (whole bench), -3.1 to -14.6 kHz over the 10 mismatch seeds at tt (resonance bench).
 
-![Spectrum of the whole circuit's bitstream at tt (whole_typ, schematic + logic; run on the cells before the settling fix)](docs/img/whole_typ_spectrum.png)
+![Spectrum of the whole circuit's bitstream at tt (whole_typ, schematic + logic, the CI run of 2026-12-20)](docs/img/whole_typ_spectrum.png)
 
 ## Run it
 
@@ -92,8 +92,8 @@ side by side under `signoff run`):
 | what | time | run |
 |---|---|---|
 | one whole-circuit clock at tt (about 430 PSP MOSFETs with the logic co-simulated) | 3.8 s of wall time with about eight runs side by side; 5.3 to 10 s with 8 to 18 runs on the 8 cores | whole at tt and the other corners, 2026-12-20 |
-| whole_typ (1104 clocks at tt), the longest bench | about 90 minutes of wall time (82 min of CPU) with 8 to 18 runs side by side | whole_typ at tt, 2026-12-20, cells before the settling fix |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | not yet measured for these cells | |
+| whole_typ (1104 clocks at tt), the longest bench | about 102 minutes of wall time (8 runs side by side for its first hour, then alone) | whole_typ at tt in the CI run of 2026-12-20 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 104 min, ending SIGNOFF FAIL on one pending row with nothing failing under it (sndr_lowpass, a stretch row; since removed from signoff/pending); every other failing item was under its pending row | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-20 |
 
 The specification aims CI at 30 minutes; whole_typ alone takes longer, because the row asks for
 1024 clocks on transistors and a clock takes several seconds. Its `minutes` is set from the measured

@@ -63,7 +63,7 @@ except where marked.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|
-| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 36.9 dB (cells before the settling fix) | | | | >= 26 dB (tt) | whole_typ, schematic + logic |
+| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 36.47 dB (CI run of 2026-12-20) | | | | >= 26 dB (tt) | whole_typ, schematic + logic |
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, schematic + logic |
 | windows valid (first two) | 2 | 2 | 2 | 2 | | whole |
 | peak integrator swing converting -6 dBFS (x1) | 0.429 V | 0.401 V | 0.410 V | 0.422 V | 0.1 to 0.6 V | whole |

@@ -161,3 +161,7 @@ each block.
     before any clock) found the latch at its initial 0.62 V; those clocks are skipped anyway. Fix:
     only the read points that are used are read and checked. On that run's record the SNDR is
     36.9 dB (cells before the settling fix of the Integrators notes, item 11).
+11. **The CI run ended SIGNOFF FAIL although every failing row was listed.** Cause: the pending list
+    held a row for sndr_lowpass, a stretch row that is printed and gates nothing, so nothing failed
+    under it, and a pending row with nothing under it fails. Fix: that row removed; the stretch row
+    is named in the model's pending entry instead.
