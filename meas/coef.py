@@ -54,7 +54,7 @@ def fit_ring(x1, x2, min_kick=0.05):
     if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
         raise MeasureError("non-finite sample")
     k1, k2 = x1[1:], x2[1:]           # clocks K+1 ... K+J: X1[0..], X2[0..]
-    # int2: X2[j] = alpha X2[j-1] + c X1[j], j = 0..J-1 (X2[-1] = x2 at the kick clock)
+    # int2: X2[j] = alpha X2[j-1] + c X1[j] + o2, j = 0..J-1 (X2[-1] = x2 at the kick clock)
     a2 = np.column_stack([x2[:-1], k1, np.ones(len(k1))])
     (alpha, c, o2), res2, *_ = np.linalg.lstsq(a2, k2, rcond=None)
     # int1: X1[j+1] = beta X1[j] - g X2[j] + o1

@@ -91,7 +91,7 @@ class Coefficients:
         if not self.g_c0 < self.g_c16 < self.g_c31:
             raise ValueError("trim array: g must rise with the code (g_c0 < g_c16 < g_c31)")
         # A leak from finite gain is positive; a measured one may come out slightly negative (a ring
-        # that grows a fraction of a per mille a clock: int2 gave -0.0009 at ss_cold), so small
+        # that grows by up to about a per mille a clock: int2 gave -0.0013 at ss_hot), so small
         # negative leaks are taken as measured and anything past -1 % is refused as garbled.
         for name in ("leak1", "leak2"):
             if not LEAK_MIN <= getattr(self, name) < 0.5:
