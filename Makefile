@@ -1,7 +1,7 @@
 # LEYRA top-level Makefile. Every output goes under build/ (and the venv under .venv/).
 #
 #   make venv    the project's Python environment (.venv) with the packages of requirements.txt
-#   make all     everything built from source: the logic's d_cosim library (Verilator)
+#   make all     everything built from source: the logic's d_cosim library (Verilator), int1's layout
 #   make test    the README's test command: the project's own tests, then the sign-off, whole,
 #                on each configuration in signoff/ (its last line is the verdict)
 #   make whole   the main job: the whole circuit converting at tt, its SNDR and spectrum plot
@@ -12,6 +12,9 @@
 #                (python -m unittest), then the list of known misses
 #   make model   prints the model's scaled coefficients and a nominal search
 #   make char    the sizing tables (char/tables), from ngspice sweeps
+#   make crossed each block's shortest bench at the crossed corners (checks/crossed.toml), into build/crossed
+#   make layout  integrator 1 drawn: build/layout/int1.gds (layout/int1.py)
+#   make layout-png  its plot, docs/img/int1_layout.png
 
 VENV    := $(CURDIR)/.venv
 PY      ?= $(VENV)/bin/python
@@ -21,9 +24,9 @@ BUILD   := $(CURDIR)/build
 RTL_SRC := rtl/leyra_cal_top.v rtl/leyra_cal.sv
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl logic lint unit test signoff whole model char clean-rtl
+.PHONY: all venv rtl logic lint unit test signoff whole model char crossed clean-rtl layout layout-png
 
-all: rtl
+all: rtl layout
 
 venv: $(VENV)/.done
 
@@ -54,13 +57,18 @@ unit: venv
 	@echo "== listed misses of the project's own tests (tests/misses.md):"
 	@sed -n '/^| test/,$$p' tests/misses.md
 
-# The sign-off, whole, on each configuration in signoff/; signoff/pending is printed first.
-signoff: venv rtl
+# The sign-off, whole, on each configuration in signoff/, side by side; signoff/pending is printed
+# first, then each run's output in turn, the whole IP's last.
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+signoff: venv rtl layout
 	@echo "== signoff/pending:"; cat signoff/pending
-	@set -e; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run $$cfg; \
-	done
+	@mkdir -p $(BUILD)/ci
+	@pids=""; for cfg in $(CONFIGS); do \
+	  signoff run $$cfg > $(BUILD)/ci/$$(basename $$cfg .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; cat $(BUILD)/ci/$$(basename $$cfg .toml).log; done; \
+	exit $$rc
 
 test: unit signoff
 
@@ -73,6 +81,19 @@ model: venv
 
 char: venv
 	$(PY) char/char.py
+
+CROSSED := x_sf,x_fs,x_ff_cold_hv,x_ss_hot_hv,x_tt_lv_cold,x_tt_lv_hot,x_tt_hv_cold,x_tt_hv_hot,x_ss_hot_bcs,x_ff_hot_wcs
+CORES   ?= 3
+
+crossed: venv
+	signoff sim checks/crossed.toml settle1 settle2 stab biasck comp clk pd --corner $(CROSSED) \
+	    --samples 0 -j $(CORES) --out $(BUILD)/crossed
+
+layout: venv
+	$(PY) layout/int1.py $(BUILD)/layout/int1.gds
+
+layout-png: layout
+	$(PY) layout/plot.py $(BUILD)/layout/int1.gds docs/img/int1_layout.png
 
 clean-rtl:
 	rm -rf $(BUILD)/rtl

@@ -3,11 +3,13 @@ LEYRA supply power while converting (row power, tt)
 * logic's outputs are bench sources here (cal 0, rst for the first two clocks, kick 0, mode_bp 1):
 * the logic's own power is that of about 80 flip-flops and is not in this figure. Power is vdd
 * times the mean vdd current over clocks 20 to 40 (references and the 10 uA bias come from their own
-* sources). Alive: the bitstream must toggle and the OTAs draw current, or no figure is printed.
+* sources). Alive: the bitstream must toggle, the OTAs draw current and each integrator's peak
+* differential output reaches 0.1 V over the same clocks, or no figure is printed (the summer's direct
+* input path toggles the comparator with both OTAs dead).
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20
 .param tone_amp=0.125 tone_hz=10.2734375e6
 .include $ROOT/benches/pins.inc
 ven ens 0 {vdd}
@@ -30,21 +32,28 @@ vt1 t1s 0 0
 rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
-.save i(vdd) v(bs) v(vdd)
-.tran 0.1n 1000.55n
+.save i(vdd) v(bs) v(vdd) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
+.tran 0.1n 1000.55n 0 1n
 .control
 run
+rusage all
 meas tran ivdd avg i(vdd) from=500.55n to=1000.55n
 meas tran bsmin min v(bs) from=500.55n to=1000.55n
 meas tran bsmax max v(bs) from=500.55n to=1000.55n
 meas tran vddv avg v(vdd) from=500.55n to=1000.55n
+let x1a = abs(v(xcore.x1p) - v(xcore.x1n))
+let x2a = abs(v(xcore.x2p) - v(xcore.x2n))
+meas tran x1pk max x1a from=500.55n to=1000.55n
+meas tran x2pk max x2a from=500.55n to=1000.55n
+echo "peak_x1_v = $&x1pk"
+echo "peak_x2_v = $&x2pk"
 let swing = bsmax - bsmin
 let idd = -ivdd
-if (swing gt 0.8 * vddv) and (idd gt 1e-4)
+if (swing gt 0.8 * vddv) and (idd gt 1e-4) and (x1pk ge 0.1) and (x2pk ge 0.1)
   let pmw = -ivdd * vddv * 1e3
   echo "supply_mw = $&pmw"
 else
-  echo "power: the core is not converting (bitstream or bias dead); no figure"
+  echo "power: the core is not converting (bitstream, bias or an integrator dead); no figure"
 end
 .endc
 .end

@@ -3,7 +3,8 @@
 
 1. Coefficients from charge-transfer transients of the transistor core at this corner and sample
    (loop-open rings at trim codes 0, 16, 31; benches/rings.py, meas/coef.py).
-2. The model's search on them (model/leyra_model.py) gives the trim code, the model's resonance at
+2. The model's search on them, started from the reset's residue read at the rings' kick clocks
+   (model/leyra_model.py), gives the trim code, the model's resonance at
    that code, and the model's resonance at code 16 before trim (printed as
    model_untrimmed_error_khz: a figure of the model, not of the transistors).
 3. One transistor ring at the model's code: x1 read once a clock over 140 clocks after the kick, the
@@ -29,10 +30,22 @@ from model.leyra_model import F_IF, FS, Coefficients, resonance_hz, search  # no
 MIN_RING = 0.05     # full-scale units: the ring must still be this large at its last sample
 
 
+def kick_clock_state(folder, codes=(0, 16, 31)):
+    """x1, x2 at the kick clocks of the coefficient rings (what the reset left), averaged."""
+    _, kicks, _ = rings.ring_schedule(codes)
+    rec = sr.read_table(os.path.join(folder, "ring.txt"))
+    x1 = coefm.sample(rec["time"], rec["x1"], kicks)
+    x2 = coefm.sample(rec["time"], rec["x2"], kicks)
+    return float(np.mean(x1)), float(np.mean(x2))
+
+
 def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     folder = sr.env("SIGNOFF_DIR")
     co, cfigs = rings.measure_coefficients(folder, header, netlist)
+    r1, r2 = kick_clock_state(folder)
+    print(f"residue_x1_fs = {r1:+.5f}")
+    print(f"residue_x2_fs = {r2:+.5f}")
     mean = lambda key: float(np.mean([v[key] for v in co.values()]))
     cf = Coefficients(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=co[0]["g"], g_c16=co[16]["g"],
                       g_c31=co[31]["g"], c_bp=mean("c"), leak1=mean("leak1"), leak2=mean("leak2"))
@@ -40,7 +53,7 @@ def main():
         print(f"coef_{key} = {mean(key):.6f}")
     for k in (0, 16, 31):
         print(f"coef_g_c{k} = {co[k]['g']:.6f}")
-    r = search(cf)
+    r = search(cf, reset_state=(r1, r2))
     if r.failed:
         raise sr.BenchError("the model's search failed on these coefficients")
     f_model = resonance_hz(cf, r.final_code)

@@ -29,7 +29,7 @@ rt1 t1s t1 100
 vt0 t0s 0 pwl({{PWL_T0}})
 rt0 t0s t0 100
 .save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(bs) v(kick) v(rst)
-.tran 0.1n {{TSTOP}}
+.tran 0.1n {{TSTOP}} 0 {{TMAX}}
 .control
 set wr_singlescale
 set wr_vecnames

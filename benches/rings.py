@@ -27,7 +27,8 @@ RING = 8                # samples read after each kick (three unknowns an integr
 # ngspice drops trtol to 1) and reltol 1e-3 keep a whole-core clock near a few seconds; the design
 # notes record the check of these settings against gear with reltol 1e-4 on the same rings.
 OPTIONS = "method=trap reltol=1e-3 trtol=20 xtrtol=20"
-CAP_PROBE = "@c.xcore.xint1.xcsp.c1[capacitance]"
+TMAX = "1n"   # the print step (0.1 ns) would otherwise cap the step (LEYRA design notes, Whole circuit and benches, 12)
+CAP_PROBE = "@c.xcore.xint2.xcip.c1[capacitance]"  # int2: int1 comes extracted, its devices renamed
 
 
 def edge(n):
@@ -69,9 +70,10 @@ def ring_schedule(codes, reset_first=RESET_FIRST, reset_next=RESET_NEXT, ring=RI
     return fields, kicks, n
 
 
-def measure_coefficients(folder, header, netlist, codes=(0, 16, 31), options=OPTIONS):
+def measure_coefficients(folder, header, netlist, codes=(0, 16, 31), options=OPTIONS, tmax=TMAX):
     fields, kicks, last = ring_schedule(codes)
     fields["OPTIONS"] = options
+    fields["TMAX"] = tmax
     fields["TSTOP"] = f"{edge(last) + 1e-9:.4e}"
     fields["PRINT_DEVICE"] = f"let capv = {CAP_PROBE}\necho \"probe_cap = $&capv\""
     text = sr.deck("coefficient rings", header, netlist, sr.body("ring.sp", fields))
@@ -89,11 +91,12 @@ def measure_coefficients(folder, header, netlist, codes=(0, 16, 31), options=OPT
 
 
 
-def ring_at(folder, header, netlist, code, samples=140, reset=RESET_FIRST, options=OPTIONS):
+def ring_at(folder, header, netlist, code, samples=140, reset=RESET_FIRST, options=OPTIONS, tmax=TMAX):
     """One long ring at a code: x1 read once a clock from the first sample after the kick, in
     full-scale units."""
     fields, kicks, last = ring_schedule([code], reset_first=reset, ring=samples)
     fields["OPTIONS"] = options
+    fields["TMAX"] = tmax
     fields["TSTOP"] = f"{edge(last) + 1e-9:.4e}"
     fields["PRINT_DEVICE"] = f"let capv = {CAP_PROBE}\necho \"probe_cap = $&capv\""
     text = sr.deck("ring at the searched code", header, netlist, sr.body("ring.sp", fields))

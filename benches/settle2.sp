@@ -1,86 +1,117 @@
 LEYRA settle2: integrator 2 settling to 0.1 % of its largest step, in its loop load
-* What it does. Integrators 1 and 2 as in the loop, 0.1 pF (x1) and 0.2 pF (x2) cap_cmim stand-ins for the
-* summer's caps, int1's Cg branch (code 16) sampling x2 in phase 1. Clocks as the clock generator's outputs
-* (pulse sources through 50 ohm, 100 ps edges, 0.5 ns gap, delayed copies 0.3 ns later). Clocks 0-2 idle;
-* clock 3: DAC level v = +1 in phase 2, x1 = -0.2 V; clock 4: int2 takes x2 = -0.2 V in phase 1, then the
-* v = -1 level and -g x2 give x1 = -0.2 + 0.2 + 0.4 = +0.4 V; clock 5 (phase 1 held 40 ns): int2 steps
-* by c x1 = 0.4 V differential, from -0.2 V to +0.2 V (design review R14).
-* t_ns: from the start of phase 1 (bench phi1 at 50 %) to the last time x2 is outside +-0.1 % of the step
-* around its final value. No figure if the step is not within 0.3 .. 0.5 V or the OTAs draw no current.
-* Sources: vcm 0.6 V and vcmi 0.3 V through 1 kohm with 20 pF (the bias cell's dividers stand-in);
-* DAC plates from vrefp/vrefn levels through 250 ohm (the dac cell's switch); input at 0 through 1 kohm a side.
+* Integrators 1 and 2 as in the loop, the ffsum cell as the summer's load on x1, x2
+* and the clock nets, int1's Cg branch (code 16) sampling x2 in phase 1. Clocks from the clkgen cell, the strobe and v
+* from the comp cell, the DAC plates from the dac cell (LEYRA design review, D3). Clocks 0-10 idle (the output common mode settles from the operating point), the
+* dac in cal (plates at vcm); clock 11: v = +1, x1 = -0.2 V; clock 12: int2 takes x2 = -0.2 V in phase 1,
+* then v = -1 (plates driven when rdy rises, R12) and -g x2 give x1 = -0.2 + 0.2 + 0.4 = +0.4 V;
+* clock 13 (phase 1 held 41 ns): int2 steps by c x1 = 0.4 V differential, from -0.2 V to +0.2 V (R14).
+* t_ns: from p1's rise (50 %) in clock 13 to the last time x2 is outside +-0.1 % of the step about its
+* final value. No figure unless the step is 0.3 .. 0.5 V and the OTAs draw current.
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
+.include $ROOT/cells/ota2.sp
+.include $ROOT/cells/clkgen.sp
+.include $ROOT/cells/comp.sp
+.include $ROOT/cells/dac.sp
+.include $ROOT/cells/ffsum.sp
 vdd vdd 0 {vdd}
+* BIAS AND REFERENCES
+* vcm and vcmi: the bias cell's dividers stand-in
 vcms vcms 0 0.6
 rcm vcms vcm 1k
 ccm vcm 0 20p
 vcmis vcmis 0 0.3
 rcmi vcmis vcmi 1k
 ccmi vcmi 0 20p
+vrp vrps 0 0.85
+rrp vrps vrefp 10
+vrn vrns 0 0.35
+rrn vrns vrefn 10
 iib1 ib1 0 20u
 iib2 ib2 0 20u
+* INPUT
 vinp inps 0 0.6
 vinn inns 0 0.6
 rinp inps inp 1k
 rinn inns inn 1k
-* DAC plates: v = +1 in clock 3's phase 2, v = -1 in clock 4's phase 2, each from 1.0 ns after phase 2 starts
-* until 0.3 ns after it ends (on p2d, after the OTA-side switches have opened)
-vdacp dacps 0 pwl(0 0.6 88.55n 0.6 88.65n 0.85 99.85n 0.85 99.95n 0.6 113.55n 0.6 113.65n 0.35 124.85n 0.35 124.95n 0.6)
-vdacn dacns 0 pwl(0 0.6 88.55n 0.6 88.65n 0.35 99.85n 0.35 99.95n 0.6 113.55n 0.6 113.65n 0.85 124.85n 0.85 124.95n 0.6)
-rdacp dacps dacp 250
-rdacn dacns dacn 250
-* controls: cal 0, rst 0, bandpass, trim code 16 (t4 = 1)
+* COMPARATOR INPUT
+* 1 mV, the slowest decision: + at clock 11's strobe, - at clock 12's; changed while the comparator resets;
+* through 1 kohm with 0.45 pF a side, the summer's output as the comparator bench takes it
+vyp yps 0 pwl(0n 0.5995 280n 0.5995 280.1n 0.6005 305n 0.6005 305.1n 0.5995)
+vyn yns 0 pwl(0n 0.6005 280n 0.6005 280.1n 0.5995 305n 0.5995 305.1n 0.6005)
+ryp yps yp 1k
+ryn yns yn 1k
+cyp yp 0 0.45p
+cyn yn 0 0.45p
+* CONTROLS
+* int1: cal 0, rst 0, bandpass, code 16; the dac alone in cal until clock 11 and after clock 12
 vlo lo 0 0
 vhi hi 0 {vdd}
-* clocks: p1 p1b p1d p1db p2 p2b p2d p2db through 50 ohm
-vp1 p1_s 0 pwl(0n 0 0.01n 0 0.11n {vdd} 12n {vdd} 12.1n 0 25n 0 25.1n {vdd} 37n {vdd} 37.1n 0 50n 0 50.1n {vdd} 62n {vdd} 62.1n 0 75n 0 75.1n {vdd} 87n {vdd} 87.1n 0 100n 0 100.1n {vdd} 112n {vdd} 112.1n 0 125n 0 125.1n {vdd} 165n {vdd} 165.1n 0 165.55n 0)
-rp1 p1_s p1 50
-vp1b p1b_s 0 pwl(0n {vdd} 0.01n {vdd} 0.11n 0 12n 0 12.1n {vdd} 25n {vdd} 25.1n 0 37n 0 37.1n {vdd} 50n {vdd} 50.1n 0 62n 0 62.1n {vdd} 75n {vdd} 75.1n 0 87n 0 87.1n {vdd} 100n {vdd} 100.1n 0 112n 0 112.1n {vdd} 125n {vdd} 125.1n 0 165n 0 165.1n {vdd} 165.55n {vdd})
-rp1b p1b_s p1b 50
-vp1d p1d_s 0 pwl(0n 0 0.3n 0 0.4n {vdd} 12.3n {vdd} 12.4n 0 25.3n 0 25.4n {vdd} 37.3n {vdd} 37.4n 0 50.3n 0 50.4n {vdd} 62.3n {vdd} 62.4n 0 75.3n 0 75.4n {vdd} 87.3n {vdd} 87.4n 0 100.3n 0 100.4n {vdd} 112.3n {vdd} 112.4n 0 125.3n 0 125.4n {vdd} 165.3n {vdd} 165.4n 0 165.55n 0)
-rp1d p1d_s p1d 50
-vp1db p1db_s 0 pwl(0n {vdd} 0.3n {vdd} 0.4n 0 12.3n 0 12.4n {vdd} 25.3n {vdd} 25.4n 0 37.3n 0 37.4n {vdd} 50.3n {vdd} 50.4n 0 62.3n 0 62.4n {vdd} 75.3n {vdd} 75.4n 0 87.3n 0 87.4n {vdd} 100.3n {vdd} 100.4n 0 112.3n 0 112.4n {vdd} 125.3n {vdd} 125.4n 0 165.3n 0 165.4n {vdd} 165.55n {vdd})
-rp1db p1db_s p1db 50
-vp2 p2_s 0 pwl(0n 0 12.5n 0 12.6n {vdd} 24.5n {vdd} 24.6n 0 37.5n 0 37.6n {vdd} 49.5n {vdd} 49.6n 0 62.5n 0 62.6n {vdd} 74.5n {vdd} 74.6n 0 87.5n 0 87.6n {vdd} 99.5n {vdd} 99.6n 0 112.5n 0 112.6n {vdd} 124.5n {vdd} 124.6n 0 165.55n 0)
-rp2 p2_s p2 50
-vp2b p2b_s 0 pwl(0n {vdd} 12.5n {vdd} 12.6n 0 24.5n 0 24.6n {vdd} 37.5n {vdd} 37.6n 0 49.5n 0 49.6n {vdd} 62.5n {vdd} 62.6n 0 74.5n 0 74.6n {vdd} 87.5n {vdd} 87.6n 0 99.5n 0 99.6n {vdd} 112.5n {vdd} 112.6n 0 124.5n 0 124.6n {vdd} 165.55n {vdd})
-rp2b p2b_s p2b 50
-vp2d p2d_s 0 pwl(0n 0 12.8n 0 12.9n {vdd} 24.8n {vdd} 24.9n 0 37.8n 0 37.9n {vdd} 49.8n {vdd} 49.9n 0 62.8n 0 62.9n {vdd} 74.8n {vdd} 74.9n 0 87.8n 0 87.9n {vdd} 99.8n {vdd} 99.9n 0 112.8n 0 112.9n {vdd} 124.8n {vdd} 124.9n 0 165.55n 0)
-rp2d p2d_s p2d 50
-vp2db p2db_s 0 pwl(0n {vdd} 12.8n {vdd} 12.9n 0 24.8n 0 24.9n {vdd} 37.8n {vdd} 37.9n 0 49.8n 0 49.9n {vdd} 62.8n {vdd} 62.9n 0 74.8n 0 74.9n {vdd} 87.8n {vdd} 87.9n 0 99.8n 0 99.9n {vdd} 112.8n {vdd} 112.9n 0 124.8n 0 124.9n {vdd} 165.55n {vdd})
-rp2db p2db_s p2db 50
+vcal cals 0 pwl(0n {vdd} 280n {vdd} 280.1n 0 327n 0 327.1n {vdd})
+rcal cals cald 100
+* CLOCKS
+* phi1 high from the start: the comparator sits in reset at the operating point (evaluating, it
+* left the operating point without a solution at ss_cold)
+vp1 phi1s 0 pwl(0n {vdd} 12n {vdd} 12.1n 0 25n 0 25.1n {vdd} 37n {vdd} 37.1n 0 50n 0 50.1n {vdd} 62n {vdd} 62.1n 0 75n 0 75.1n {vdd} 87n {vdd} 87.1n 0 100n 0 100.1n {vdd} 112n {vdd} 112.1n 0 125n 0 125.1n {vdd} 137n {vdd} 137.1n 0 150n 0 150.1n {vdd} 162n {vdd} 162.1n 0 175n 0 175.1n {vdd} 187n {vdd} 187.1n 0 200n 0 200.1n {vdd} 212n {vdd} 212.1n 0 225n 0 225.1n {vdd} 237n {vdd} 237.1n 0 250n 0 250.1n {vdd} 262n {vdd} 262.1n 0 275n 0 275.1n {vdd} 287n {vdd} 287.1n 0 300n 0 300.1n {vdd} 312n {vdd} 312.1n 0 325n 0 325.1n {vdd} 366n {vdd} 366.1n 0 366.6n 0)
+rp1 phi1s phi1 50
+vp2 phi2s 0 pwl(0n 0 12.5n 0 12.6n {vdd} 24.5n {vdd} 24.6n 0 37.5n 0 37.6n {vdd} 49.5n {vdd} 49.6n 0 62.5n 0 62.6n {vdd} 74.5n {vdd} 74.6n 0 87.5n 0 87.6n {vdd} 99.5n {vdd} 99.6n 0 112.5n 0 112.6n {vdd} 124.5n {vdd} 124.6n 0 137.5n 0 137.6n {vdd} 149.5n {vdd} 149.6n 0 162.5n 0 162.6n {vdd} 174.5n {vdd} 174.6n 0 187.5n 0 187.6n {vdd} 199.5n {vdd} 199.6n 0 212.5n 0 212.6n {vdd} 224.5n {vdd} 224.6n 0 237.5n 0 237.6n {vdd} 249.5n {vdd} 249.6n 0 262.5n 0 262.6n {vdd} 274.5n {vdd} 274.6n 0 287.5n 0 287.6n {vdd} 299.5n {vdd} 299.6n 0 312.5n 0 312.6n {vdd} 324.5n {vdd} 324.6n 0 366.6n 0)
+rp2 phi2s phi2 50
+xclk phi1 phi2 hi p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 clkgen
+* CIRCUIT
 xi1 inp inn x1p x1n x2p x2n dacp dacn vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db lo lo hi hi lo lo lo lo vdd 0 int1
 xi2 x1p x1n x2p x2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db lo hi vdd 0 int2
-* summer stand-ins
-xsx1p x1p 0 cap_cmim w=8.11u l=8.11u
-xsx1n x1n 0 cap_cmim w=8.11u l=8.11u
-xsx2p x2p 0 cap_cmim w=11.49u l=11.49u
-xsx2n x2n 0 cap_cmim w=11.49u l=11.49u
+xcmp yp yn clkc v vb rdy vdd 0 comp
+xdac v vb rdy lo cald vrefp vrefn vcm dacp dacn p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 dac
+* SUMMER
+* the ffsum cell loads x1, x2 and every clock net as in the core
+xsum inp inn x1p x1n x2p x2n ysp ysn vcm p1 p1b p1d p1db p2 p2b p2d p2db lo hi vdd 0 ffsum
+xw_ysp ysp 0 cparasitic c=5f
+xw_ysn ysn 0 cparasitic c=5f
+* wire loads of the core on the nets these cells drive
+xw_dacp dacp 0 cparasitic c=10f
+xw_dacn dacn 0 cparasitic c=10f
+xw_v v 0 cparasitic c=10f
+xw_vb vb 0 cparasitic c=5f
+xw_rdy rdy 0 cparasitic c=5f
+xw_clkc clkc 0 cparasitic c=10f
+xw_p1 p1 0 cparasitic c=30f
+xw_p1b p1b 0 cparasitic c=30f
+xw_p1d p1d 0 cparasitic c=30f
+xw_p1db p1db 0 cparasitic c=30f
+xw_p2 p2 0 cparasitic c=30f
+xw_p2b p2b 0 cparasitic c=30f
+xw_p2d p2d 0 cparasitic c=30f
+xw_p2db p2db 0 cparasitic c=30f
+bp1h p1h 0 v = v(p1) - 0.5 * v(vdd)
 .option method=gear reltol=1e-4
 * the summing nodes and the CMFB control nodes float in DC (caps only): a 1 Tohm shunt on every node
 * makes the operating point solvable, and the summing nodes start at vcmi, vctl mid-range
 .option rshunt=1e12
 .ic v(xi1.sp)=0.3 v(xi1.sn)=0.3 v(xi2.tp)=0.3 v(xi2.tn)=0.3 v(xi1.xb)=0.3 v(xi1.xota.vctl)=0.45 v(xi2.xota.vctl)=0.45
-.tran 10p 165.55n
+* the comparator's SR latch is bistable: started at v = 0
+.ic v(xcmp.vi)=0 v(xcmp.vbi)={vdd}
+.tran 10p 366.6n
 .control
 set num_threads=1
-save x1p x1n x2p x2n vdd#branch
+save x1p x1n x2p x2n p1h vdd#branch
 run
 linearize
 let idd = -mean(vdd#branch)
 let x2 = v(x2p) - v(x2n)
 let x1 = v(x1p) - v(x1n)
-meas tran x2a find x2 at=124.85n
-meas tran x2f find x2 at=164.65n
-meas tran x1t find x1 at=124.85n
+meas tran tp1 when v(p1h)=0 rise=1 td=322n
+let ta = tp1 - 0.2n
+let tf = tp1 + 39.6n
+meas tran x2a find x2 at=$&ta
+meas tran x2f find x2 at=$&tf
+meas tran x1t find x1 at=$&ta
 let step = x2f - x2a
 let tol = 1e-3 * abs(step)
-let out = (abs(x2 - x2f) gt tol) * (time ge 125.05n) * (time le 164.65n) * time
+let out = (abs(x2 - x2f) gt tol) * (time ge tp1) * (time le tf) * time
 let tlast = vecmax(out)
-let t_ns = (tlast - 125.05n) * 1e9
+let t_ns = (tlast - tp1) * 1e9
 echo "step_v = $&step  x2_before = $&x2a  x1 = $&x1t  idd = $&idd"
-if (idd > 1m) & (step > 0.3) & (step < 0.5)
+if (idd gt 1m) & (step gt 0.3) & (step lt 0.5)
   print t_ns
 else
   echo "settle2: no figure (step or supply current out of range)"

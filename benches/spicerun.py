@@ -72,8 +72,12 @@ def inline(text, depth=0):
 
 def deck(title, header, netlist, text):
     """Whole deck: title, corner header, leaf cells, levels above, bench body."""
-    parts = [f"* {title}", open(header).read(), open(netlist).read()]
+    cells = open(netlist).read()
+    parts = [f"* {title}", open(header).read(), cells]
     for lv in LEVELS:
+        # a drawn level (int1) comes extracted in the netlist
+        if re.search(rf"^\s*\.subckt\s+{lv}\s", cells, re.M | re.I):
+            continue
         parts.append(open(os.path.join(ROOT, "cells", f"{lv}.sp")).read())
     parts.append(inline(text))
     return "\n".join(parts)

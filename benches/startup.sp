@@ -3,11 +3,12 @@ LEYRA start-up from power-down (row startup)
 * it holds while waiting after enable (cal 1, rst 1, trim 16). The post script (meas/settle.py)
 * takes, clock by clock, the mean vdd current (bias and OTA currents together; band +-1%) and the
 * two OTA output common modes (band +-10 mV) and prints the latest settling time after en rises.
-* The vdd current stands for the bias currents, which have no pin of their own on the core.
+* The vdd current stands for the bias currents, which have no pin of their own on the core. No figure
+* unless both common modes settle within 0.1 V of 0.6 V: with the OTAs unbiased the current settles too.
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20
 .param tone_amp=0 tone_hz=10e6
 .include $ROOT/benches/pins.inc
 ven ens 0 pwl(0 0 100n 0 100.1n {vdd})
@@ -31,11 +32,12 @@ rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
 .save i(vdd) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
-.tran 0.1n 1600.55n
+.tran 0.1n 1600.55n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let cm1 = (v(xcore.x1p) + v(xcore.x1n)) / 2
 let cm2 = (v(xcore.x2p) + v(xcore.x2n)) / 2
 let ivdd = i(vdd)

@@ -14,9 +14,11 @@
    counting only where the transistors' window was valid), peak_swing_v (largest |x1| or |x2| from
    cal_done's rise to clock 200, printed only if cal_done rose and the bitstream toggles), the
    windows' validity, the R1 check (clocks where the logic's sampled v differs from the latch's),
-   and the wall time of one whole-circuit clock.
+   and the wall time and CPU time of one whole-circuit clock. peak_swing_v is printed only if
+   each integrator's peak reaches 0.1 V (design review D2).
 """
 import os
+import resource
 import sys
 import time
 
@@ -36,6 +38,7 @@ from rings import CAP_PROBE, edge, pwl  # noqa: E402
 
 TONE_HZ = 10.2734375e6  # bin 263 of 1024: near the band centre, off it
 TONE_AMP = 0.125        # V a side: -6 dBFS is 0.25 V differential peak
+MIN_PEAK = 0.1          # V: each integrator converting, not the summer's direct path alone
 
 
 def run_whole(folder, header, netlist, vdd, n_last=201, tp_clock=120, mode=0):
@@ -59,7 +62,7 @@ rmode modes mode 100
 vtp tps 0 pwl({fields['PWL_TP']})
 rtp tps trim_preset 100
 .save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(bs) v(v_seen) v(win_end) v(win_ok) v(cal_done) v(kick) v(t4) v(t3) v(t2) v(t1) v(t0)
-.tran 0.1n {tstop:.4e}
+.tran 0.1n {tstop:.4e} 0 {rings.TMAX}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -85,10 +88,13 @@ echo "whole_done = 1"
 """
     text = sr.deck("whole circuit", header, netlist, body)
     t0 = time.time()
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     figs = sr.run(folder, "whole", text, ["whole_done"])
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time() - t0
+    cpu = (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)
     rec = sr.read_table(os.path.join(folder, "whole.txt"))
-    return rec, figs, wall / n_last
+    return rec, figs, wall / n_last, cpu / n_last
 
 
 def main():
@@ -108,8 +114,9 @@ def main():
     print(f"model_decision0 = {mw[0]['decision']}")
     print(f"model_decision1 = {mw[1]['decision']}")
 
-    rec, wfigs, per_clock = run_whole(folder, header, netlist, vdd)
+    rec, wfigs, per_clock, cpu_clock = run_whole(folder, header, netlist, vdd)
     print(f"wall_s_per_clock = {per_clock:.3f}")
+    print(f"cpu_s_per_clock = {cpu_clock:.3f}")
     if "probe_cap" in cfigs and "probe_cap" in wfigs:
         print(f"same_seed_cap_delta_af = {abs(cfigs['probe_cap'] - wfigs['probe_cap']) * 1e18:.3f}")
     cl = wc.clocks_of(rec, vdd, 2, 200)
@@ -133,6 +140,9 @@ def main():
     print(f"convert_from_clock = {start}")
     print(f"peak_x1_v = {p1:.4f}")
     print(f"peak_x2_v = {p2:.4f}")
+    if min(p1, p2) < MIN_PEAK:
+        print(f"whole: an integrator's peak is below {MIN_PEAK} V: the bitstream is not the loop's; no swing figure")
+        return 0
     print(f"peak_swing_v = {peak:.4f}")
     return 0
 

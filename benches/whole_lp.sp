@@ -23,11 +23,13 @@ rmode modes mode 100
 vtp tps 0 0
 rtp tps trim_preset 100
 .save v(bs) v(cal_done) v(inp) v(inn) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
-.tran 0.1n 5.0261u
+* maximum step 1 ns: the print step would cap it at 0.1 ns
+.tran 0.1n 5.0261u 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let bs = v(bs)
 let cal_done = v(cal_done)
 let u = v(inp) - v(inn)

@@ -5,7 +5,8 @@ LEYRA whole circuit converting at the typical corner (row whole_typ_sndr)
 * is on throughout. The post script reads the comparator's latch once a clock just before phi1
 * rises (0.25 ns + n 25 ns), skips 80 clocks (start-up, wait, reset and settling) and takes the
 * SNDR of the next 1024 in 1 MHz about 10 MHz with a Hann window (meas/sndr.py); it prints no
-* figure if the bitstream never toggles.
+* figure if the bitstream never toggles, if the band's largest bin is not the tone, or if x1 or x2
+* stays under 0.1 V over those clocks (LEYRA design review, D2).
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
@@ -23,14 +24,18 @@ vmode modes 0 0
 rmode modes mode 100
 vtp tps 0 {vdd}
 rtp tps trim_preset 100
-.save v(bs) v(cal_done)
-.tran 0.1n 27.61u
+.save v(bs) v(cal_done) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
+* maximum step 1 ns: the print step would cap it at 0.1 ns
+.tran 0.1n 27.61u 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let bs = v(bs)
-wrdata bits.txt bs
+let x1 = v(xcore.x1p) - v(xcore.x1n)
+let x2 = v(xcore.x2p) - v(xcore.x2n)
+wrdata bits.txt x1 x2 bs
 meas tran tdone when v(cal_done)=0.6 rise=1
 let cdclk = (tdone - 0.55e-9) / 25e-9
 echo "cal_done_clock = $&cdclk"

@@ -5,13 +5,13 @@
 * plates to vcm, inner plates to vcmi (Cc reset; the inner plates at vcmi restore the summing
 * nodes' common mode every clock, design note 6). Half b reaches the inner node through the mode switch; in
 * lowpass its inner plate goes to vss.
-* rst (rstx, OTA 2's port rst): OTA 2 shorts its inputs (the summing nodes) and its stage-1 outputs; Cc keeps switching:
+* rst (rstx, OTA 2's port rst): OTA 2 shorts its inputs (the summing nodes), its stage-1 outputs and its outputs; Cc keeps switching:
 * its differential charge meets the short, its common-mode charge keeps the summing nodes' common mode.
 * Switch types and parasitic rules as in int1.
 * controls: each meets an inverter first
 XIR1n rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit inverter
 XIR1p rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 2's reset (its input and stage-1 shorts)
+XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 2's reset (its input, stage-1 and output shorts)
 XIR2p rstx rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIM1n bpb mode_bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bpb: half b's inner plates to vss in lowpass
 XIM1p bpb mode_bp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -17,9 +17,9 @@
 * no CMFB load, phase 1 the reference pair. A dummy switch on vctl takes up the connect switch's channel charge.
 * Ports beyond the LEYRA block list: senp/senn, the CMFB's sense inputs, tied to outp/outn in the
 * integrator; they let the stability bench break the common-mode loop at the outputs. rst (active high,
-* the integrator's buffered reset) shorts the inputs (the integrator's summing nodes) and the stage-1 outputs:
-* the integrating caps and the Miller caps keep no differential charge, and the two output stages, driven
-* alike, pull the outputs together (design notes 7 and 8).
+* the integrator's buffered reset) shorts the inputs (the integrator's summing nodes), the stage-1 outputs
+* and the outputs: the integrating caps and the Miller caps keep no differential charge, whatever the
+* output stages' mismatch (design notes 7, 8 and 13).
 * p1/p2 and complements: the CMFB's switches. Sizes from the char tables (gm/ID, current density at the
 * corner, L for gain); junction areas by the kit's formulas for the finger count; wire loads estimated.
 * Switches near mid-rail are NMOS with L = 0.5 um (16 kohm um at 0.6 V, ss_cold, against 239 kohm um at
@@ -56,25 +56,19 @@ XN2a outp o1a vss vss sg13_lv_nmos w=40.54u l=0.13u ng=10 as=8.919p ad=7.703p ps
 XP3a outp ib vdd vdd sg13_lv_pmos w=144u l=0.3u ng=18 as=29.76p ad=27.36p ps=167.4u pd=150.8u  ; 450 uA source, 22.5 x the diode; 0.19 V VSD at 0.95 V out, ss_cold
 XRZa o1a za vss rppd w=1u l=0.9u  ; about 304 ohm, above 1/gm2: Miller zero far out (about 2.4 GHz); a larger Rz lowered the phase-2 closed-loop pole
 XCMa za outp cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Miller, 0.5 pF (noise budget, design review R10)
-XCMap outp vss cparasitic c=49.98f  ; bottom plate, 10% estimate
 XN2b outn o1b vss vss sg13_lv_nmos w=40.54u l=0.13u ng=10 as=8.919p ad=7.703p ps=53.05u pd=44.34u  ; 450 uA at 11.1 uA/um (gm/ID 13 tt): gm2 for the phase-1 load; L 0.13 for its VT, so stage 1 sits at 0.52-0.6 V
 XP3b outn ib vdd vdd sg13_lv_pmos w=144u l=0.3u ng=18 as=29.76p ad=27.36p ps=167.4u pd=150.8u  ; 450 uA source, 22.5 x the diode; 0.19 V VSD at 0.95 V out, ss_cold
 XRZb o1b zb vss rppd w=1u l=0.9u  ; about 304 ohm, above 1/gm2: Miller zero far out (about 2.4 GHz); a larger Rz lowered the phase-2 closed-loop pole
 XCMb zb outn cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Miller, 0.5 pF (noise budget, design review R10)
-XCMbp outn vss cparasitic c=49.98f  ; bottom plate, 10% estimate
 * switched-capacitor CMFB: sense caps from senp/senn to vctl (continuous), one reference pair with a shared
 * inner plate ry: refreshed to vcm - nb, then put across sense - vctl
 XCSa vctl senp cap_cmim w=5.77u l=5.77u  ; 50.0 fF, sense
-XCSap senp vss cparasitic c=5.00f  ; bottom plate, 10% estimate
 XCSb vctl senn cap_cmim w=5.77u l=5.77u  ; 50.0 fF, sense
-XCSbp senn vss cparasitic c=5.00f  ; bottom plate, 10% estimate
 XNCM cm vctl vss vss sg13_lv_nmos w=2.963u l=0.8u ng=1 as=1.007p ad=1.007p ps=6.606u pd=6.606u  ; CMFB transconductor, the vbn diode's size: about 22 uA at vctl = nb (its drain 0.2 V above the diode's)
 XPCM dm cm vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u  ; CMFB mirror input, 7 uA/um (gm/ID 12 tt), L 0.13 as XPK; its drain held at ta's level by XPCC
 XPCC cm pc dm vdd sg13_lv_pmos w=3.2u l=0.2u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u  ; cascode of the mirror input, the vcp replica's size: XPCM at 0.25 V of VSD as XPK (as a diode at 0.56 V, XPK fell 20 % short and the output CM sat up to 41 mV high)
 XCRa ry rxa cap_cmim w=8.16u l=8.16u  ; 100.0 fF, reference, twice the sense: refreshed in p2, it takes out about 60 % of a CM error a clock (40 % with 50 fF: more than five clocks from start-up)
-XCRap rxa vss cparasitic c=10.00f  ; bottom plate, 10% estimate
 XCRb ry rxb cap_cmim w=8.16u l=8.16u  ; 100.0 fF, reference
-XCRbp rxb vss cparasitic c=10.00f  ; bottom plate, 10% estimate
 XSXa rxa p2 vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; refresh (p2): outer plate to vcm, 8 kohm at 0.6 V ss_cold: 0.9 ns with 110 fF
 XSXb rxb p2 vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSY ry p2 nb vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; refresh: inner plates to the reference nb (0.38-0.49 V: 3 kohm)
@@ -84,18 +78,9 @@ XSSbn rxb p1 senn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XSSbp rxb p1b senn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSC ry p1 vctl vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; connect: inner plates to vctl, W 4 as the outer switches
 XSCd vctl p1b vctl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; dummy: half of XSC, source and drain on vctl, gate on the complement: takes up XSC's channel charge as XSC opens (without it the output CM stood 60 mV higher in the refresh phase, ss_hot)
-* reset: the stage-1 outputs shorted while rst is high (rst is the integrator's buffered reset)
+* reset: inputs, stage-1 outputs and outputs shorted while rst is high (rst is the integrator's buffered reset)
 XRI inp rst inn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; inputs shorted: 285 ohm at vcmi (0.3 V), ss_cold
 XRS o1a rst o1b vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stage-1 outputs shorted: o1 sits at 0.52-0.6 V, so L 0.5: 2.4 kohm at ss_cold
+XRO outp rst outn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; outputs shorted (LEYRA design review, D1): Ci then keeps no differential charge; 250 ohm at 0.6 V, ss_cold
 * wire loads (estimates)
-XWtail tail vss cparasitic c=5f
-XWfa fa vss cparasitic c=4f
-XWfb fb vss cparasitic c=4f
-XWo1a o1a vss cparasitic c=4f
-XWo1b o1b vss cparasitic c=4f
-XWoutp outp vss cparasitic c=8f
-XWoutn outn vss cparasitic c=8f
-XWvctl vctl vss cparasitic c=2f
-XWcm cm vss cparasitic c=3f
-XWry ry vss cparasitic c=2f
 .ends ota1

@@ -17,9 +17,9 @@
 * no CMFB load. A dummy switch on vctl takes up the connect switch's channel charge.
 * Ports beyond the LEYRA block list: senp/senn, the CMFB's sense inputs, tied to outp/outn in the
 * integrator; they let the stability bench break the common-mode loop at the outputs. rst (active high,
-* the integrator's buffered reset) shorts the inputs (the integrator's summing nodes) and the stage-1 outputs:
-* the integrating caps and the Miller caps keep no differential charge, and the two output stages, driven
-* alike, pull the outputs together (design notes 7 and 8).
+* the integrator's buffered reset) shorts the inputs (the integrator's summing nodes), the stage-1 outputs
+* and the outputs: the integrating caps and the Miller caps keep no differential charge, whatever the
+* output stages' mismatch (design notes 7, 8 and 13).
 * p1/p2 and complements: the CMFB's switches. Sizes from the char tables (gm/ID, current density at the
 * corner, L for gain); junction areas by the kit's formulas for the finger count; wire loads estimated.
 * Switches near mid-rail are NMOS with L = 0.5 um (16 kohm um at 0.6 V, ss_cold, against 239 kohm um at
@@ -82,9 +82,10 @@ XSSbn rxb p2 senn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XSSbp rxb p2b senn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSC ry p2 vctl vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; connect: inner plates to vctl, W 4 as the outer switches
 XSCd vctl p2b vctl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; dummy: half of XSC, source and drain on vctl, gate on the complement: takes up XSC's channel charge as XSC opens (without it the output CM stood 60 mV higher in the refresh phase, ss_hot)
-* reset: the stage-1 outputs shorted while rst is high (rst is the integrator's buffered reset)
+* reset: inputs, stage-1 outputs and outputs shorted while rst is high (rst is the integrator's buffered reset)
 XRI inp rst inn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; inputs shorted: 285 ohm at vcmi (0.3 V), ss_cold
 XRS o1a rst o1b vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stage-1 outputs shorted: o1 sits at 0.52-0.6 V, so L 0.5: 2.4 kohm at ss_cold
+XRO outp rst outn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; outputs shorted (LEYRA design review, D1): Ci then keeps no differential charge; 250 ohm at 0.6 V, ss_cold
 * wire loads (estimates)
 XWtail tail vss cparasitic c=5f
 XWfa fa vss cparasitic c=4f

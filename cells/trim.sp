@@ -10,13 +10,11 @@
 * a code, t4 the MSB (integrator 1's header has the measured g at codes 0, 16 and 31).
 * bit 0: 1 unit(s)
 XC0_0 a k0 cap_cmim w=1.8u l=1.8u  ; 5.1 fF, unit
-XP0 k0 vss cparasitic c=0.52f  ; bottom plates, 10% estimate
 XS0 k0 t0 b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5 um: 4560 ohm at 0.3 V ss_cold, 23 ps with 5 fF
 XU0 k0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bit out: bottom plates to vdd (a DC level only)
 * bit 1: 2 unit(s)
 XC1_0 a k1 cap_cmim w=1.8u l=1.8u  ; 5.1 fF, unit
 XC1_1 a k1 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
-XP1 k1 vss cparasitic c=1.03f  ; bottom plates, 10% estimate
 XS1 k1 t1 b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 um: 2280 ohm at 0.3 V ss_cold, 23 ps with 10 fF
 XU1 k1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bit out: bottom plates to vdd (a DC level only)
 * bit 2: 4 unit(s)
@@ -24,7 +22,6 @@ XC2_0 a k2 cap_cmim w=1.8u l=1.8u  ; 5.1 fF, unit
 XC2_1 a k2 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC2_2 a k2 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC2_3 a k2 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
-XP2 k2 vss cparasitic c=2.06f  ; bottom plates, 10% estimate
 XS2 k2 t2 b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 um: 1140 ohm at 0.3 V ss_cold, 23 ps with 21 fF
 XU2 k2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bit out: bottom plates to vdd (a DC level only)
 * bit 3: 8 unit(s)
@@ -36,7 +33,6 @@ XC3_4 a k3 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC3_5 a k3 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC3_6 a k3 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC3_7 a k3 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
-XP3 k3 vss cparasitic c=4.12f  ; bottom plates, 10% estimate
 XS3 k3 t3 b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4 um: 570 ohm at 0.3 V ss_cold, 23 ps with 41 fF
 XU3 k3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bit out: bottom plates to vdd (a DC level only)
 * bit 4: 16 unit(s)
@@ -56,7 +52,6 @@ XC4_12 a k4 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC4_13 a k4 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC4_14 a k4 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
 XC4_15 a k4 cap_cmim w=1.8u l=1.8u  ; 5.1 fF
-XP4 k4 vss cparasitic c=8.24f  ; bottom plates, 10% estimate
 XS4 k4 t4 b vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 8 um: 285 ohm at 0.3 V ss_cold, 23 ps with 82 fF
 XU4 k4 t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bit out: bottom plates to vdd (a DC level only)
 .ends trim

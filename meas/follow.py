@@ -12,9 +12,11 @@ plus a settling margin to the end of the record:
 
 Prints follow (1 for a faithful bitstream, -1 for one of the wrong sign, near 0 for none), and the
 peak |x1|, |x2| and their larger. Exits non-zero, printing no figure, on a missing or garbled record,
-a circuit that never raised cal_done, or a bitstream that does not toggle.
+a circuit that never raised cal_done, a bitstream that does not toggle, or an integrator whose peak
+stays below --min-peak (the summer's direct input path makes a bitstream that follows the input
+with both integrators dead).
 
-    follow.py FILE --vdd 1.2 [--margin 8] [--prefix lp_]
+    follow.py FILE --vdd 1.2 [--margin 8] [--prefix lp_] [--min-peak 0.1]
 """
 import argparse
 import sys
@@ -45,7 +47,7 @@ def read(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def measure(rec, vdd, margin=8):
+def measure(rec, vdd, margin=8, min_peak=0.1):
     t = rec["time"]
     n_all = np.arange(int((t[-1] - PHI1 - 20e-9) // T_CLK) + 1)
     done = np.interp(PHI1 + n_all * T_CLK + 20e-9, t, rec["cal_done"]) > vdd / 2
@@ -66,6 +68,10 @@ def measure(rec, vdd, margin=8):
     follow = float(np.corrcoef(m, uc)[0, 1])
     sel = t >= PHI1 + start * T_CLK
     p1, p2 = float(np.max(np.abs(rec["x1"][sel]))), float(np.max(np.abs(rec["x2"][sel])))
+    dead = [nm for nm, p in (("x1", p1), ("x2", p2)) if p < min_peak]
+    if dead:
+        raise MeasureError(f"{' and '.join(dead)} peak below {min_peak} V (x1 {p1:.4f}, x2 {p2:.4f}): "
+                           "an integrator is dead")
     return dict(follow=follow, peak_x1=p1, peak_x2=p2, peak=max(p1, p2), start=start)
 
 
@@ -75,9 +81,10 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--margin", type=int, default=8)
     ap.add_argument("--prefix", default="lp_")
+    ap.add_argument("--min-peak", type=float, default=0.1)
     a = ap.parse_args(argv)
     try:
-        r = measure(read(a.file), a.vdd, a.margin)
+        r = measure(read(a.file), a.vdd, a.margin, a.min_peak)
     except MeasureError as e:
         print(f"follow: {e}", file=sys.stderr)
         return 1

@@ -11,11 +11,13 @@ Quantities (columns of the record, first column the time):
 The figure is the worst (latest) of them. Usage:
 
     settle.py FILE --t0 100e-9 --period 25e-9 [--phase 0.55e-9] [--final 8] [--min-current A]
-              [--name settle_ns]
+              [--level V --level-tol V] [--name settle_ns]
 
 Exits non-zero, printing no figure, on a missing or garbled record, a record too short to hold
 the final clocks, a quantity that never settles (still outside its band in the final clocks), or a
-dead circuit (a final current below --min-current in magnitude).
+dead circuit: a final current below --min-current in magnitude, or a further column whose final
+value lies farther than --level-tol from --level (an OTA that is off leaves its output common mode
+settled, but far from its working point).
 """
 import argparse
 import sys
@@ -70,7 +72,7 @@ def settle_time(starts, means, band, final, relative):
     return starts[last + 1], fin
 
 
-def measure(names, data, t0, period, phase=0.0, final=8, min_current=0.0):
+def measure(names, data, t0, period, phase=0.0, final=8, min_current=0.0, level=None, level_tol=None):
     t = data[:, 0]
     results = {}
     for i, name in enumerate(names[1:], start=1):
@@ -81,6 +83,8 @@ def measure(names, data, t0, period, phase=0.0, final=8, min_current=0.0):
                 raise MeasureError(f"final current {abs(fin):.3g} A below {min_current:.3g} A: dead")
         else:
             ts, fin = settle_time(starts, means, 0.010, final, relative=False)
+            if level is not None and abs(fin - level) > level_tol:
+                raise MeasureError(f"{name} settles at {fin:.4g}, farther than {level_tol:.3g} from {level:.3g}: dead")
         results[name] = (ts - t0, fin)
     return results
 
@@ -93,11 +97,15 @@ def main(argv=None):
     ap.add_argument("--phase", type=float, default=0.0)
     ap.add_argument("--final", type=int, default=8)
     ap.add_argument("--min-current", type=float, default=0.0)
+    ap.add_argument("--level", type=float, default=None)
+    ap.add_argument("--level-tol", type=float, default=None)
     ap.add_argument("--name", default="settle_ns")
     a = ap.parse_args(argv)
     try:
+        if (a.level is None) != (a.level_tol is None):
+            raise MeasureError("--level and --level-tol go together")
         names, data = read(a.file)
-        res = measure(names, data, a.t0, a.period, a.phase, a.final, a.min_current)
+        res = measure(names, data, a.t0, a.period, a.phase, a.final, a.min_current, a.level, a.level_tol)
     except MeasureError as e:
         print(f"settle: {e}", file=sys.stderr)
         return 1

@@ -4,16 +4,20 @@
     SNDR = 10 log10( P_signal / P_noise+distortion ),  both taken in the band fc +- bw/2
 
 The record is Hann-windowed; the signal is the largest bin in the band and its main lobe
-(+- `lobe` bins); every other bin in the band is noise and distortion. Bins at DC are never in a
-band about fc > 0. Usage:
+(+- `lobe` bins); every other bin in the band is noise and distortion. That largest bin must be the
+applied tone (--tone, within a bin), or no figure is printed: a spur or an idle tone larger than
+the tone is not a signal. Bins at DC are never in a band about fc > 0. Usage:
 
-    sndr.py FILE --fs 40e6 --fc 10e6 --bw 1e6 [--skip N] [--count N] [--name sndr_db]
-            [--clock-phase T0 (--threshold V | --vdd V)]
+    sndr.py FILE --fs 40e6 --fc 10e6 --bw 1e6 --tone 10.27e6 [--skip N] [--count N] [--name sndr_db]
+            [--clock-phase T0 (--threshold V | --vdd V)] [--min-peak V]
 
 FILE holds one sample a line (+1/-1, 1/0, or any number); the last field of a line is taken.
 With --clock-phase, FILE is instead a waveform (wrdata: a header line, then time and value): it is
 read at T0 + n / fs for n = 0, 1, ... and compared with --threshold, or half of --vdd (1 above,
 0 below); a read point within 10% of the swing from the threshold is refused (a bit not decided).
+With --min-peak, the waveform must also hold columns x1 and x2 (the integrators' differential
+outputs) and each must reach that peak over the clocks read, or no figure is printed: a loop with
+its integrators dead can still toggle the comparator through the summer's direct input path.
 Prints "NAME = value" and exits non-zero on a missing, short or garbled record.
 """
 import argparse
@@ -22,6 +26,7 @@ import sys
 import numpy as np
 
 LOBE = 3  # the tone's bin and three on each side: Hann's leakage beyond is below -40 dBc off a bin
+TONE_BINS = 1  # a tone between two bins peaks in one of them
 
 
 class MeasureError(ValueError):
@@ -88,8 +93,32 @@ def to_bipolar(vals):
     return vals.astype(float)
 
 
-def sndr(x, fs, fc, bw, lobe=LOBE):
-    """Return (sndr_db, signal bin frequency, in-band noise power) of the record x."""
+def peaks(path, t_from, t_to, names=("x1", "x2")):
+    """Largest |value| of each named column of a wrdata waveform between t_from and t_to."""
+    try:
+        with open(path) as f:
+            head = f.readline().split()
+            data = np.loadtxt(f, ndmin=2)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    except ValueError as e:
+        raise MeasureError(f"{path}: unparsed row ({e})") from e
+    if data.size == 0 or data.shape[1] != len(head) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: garbled waveform")
+    sel = (data[:, 0] >= t_from) & (data[:, 0] <= t_to)
+    if not np.any(sel):
+        raise MeasureError(f"{path}: no row between the read points")
+    out = {}
+    for nm in names:
+        if nm not in head:
+            raise MeasureError(f"{path}: no column {nm}")
+        out[nm] = float(np.max(np.abs(data[sel, head.index(nm)])))
+    return out
+
+
+def sndr(x, fs, fc, bw, *, tone, lobe=LOBE):
+    """Return (sndr_db, signal bin frequency, in-band noise power) of the record x; the largest
+    in-band bin must lie within a bin of the applied tone."""
     x = np.asarray(x, dtype=float)
     n = len(x)
     if n < 64:
@@ -105,6 +134,12 @@ def sndr(x, fs, fc, bw, lobe=LOBE):
     if len(band) < 2 * lobe + 3:
         raise MeasureError("band holds too few bins for this record length")
     k = band[np.argmax(spec[band])]
+    k_tone = int(round(tone * n / fs))
+    if k_tone not in band:
+        raise MeasureError(f"the applied tone ({tone / 1e6:.4f} MHz) lies outside the band")
+    if abs(k - k_tone) > TONE_BINS:
+        raise MeasureError(f"the largest in-band bin ({f[k] / 1e6:.4f} MHz) is not the applied tone "
+                           f"({tone / 1e6:.4f} MHz)")
     sig = np.zeros(len(spec), dtype=bool)
     sig[max(k - lobe, 0):k + lobe + 1] = True
     p_sig = spec[sig].sum()
@@ -123,12 +158,14 @@ def main(argv=None):
     ap.add_argument("--fs", type=float, required=True)
     ap.add_argument("--fc", type=float, required=True)
     ap.add_argument("--bw", type=float, required=True)
+    ap.add_argument("--tone", type=float, required=True)
     ap.add_argument("--skip", type=int, default=0)
     ap.add_argument("--count", type=int, default=None)
     ap.add_argument("--name", default="sndr_db")
     ap.add_argument("--clock-phase", type=float, default=None)
     ap.add_argument("--threshold", type=float, default=None)
     ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--min-peak", type=float, default=None)
     a = ap.parse_args(argv)
     try:
         if a.clock_phase is not None:
@@ -141,12 +178,24 @@ def main(argv=None):
                 if len(bits) < a.count:
                     raise MeasureError(f"{len(bits)} clocks after skipping {a.skip}, {a.count} needed")
                 bits = bits[:a.count]
+            if a.min_peak is not None:
+                t_from = a.clock_phase + a.skip / a.fs
+                t_to = t_from + len(bits) / a.fs
+                pk = peaks(a.file, t_from, t_to)
+                for nm in ("x1", "x2"):
+                    print(f"peak_{nm}_v = {pk[nm]:.4f}")
+                dead = [nm for nm in ("x1", "x2") if pk[nm] < a.min_peak]
+                if dead:
+                    raise MeasureError(f"{' and '.join(dead)} peak below {a.min_peak} V: an integrator "
+                                       "is dead, and the bitstream is not the loop's")
             x = to_bipolar(bits)
         else:
+            if a.min_peak is not None:
+                raise MeasureError("--min-peak reads a waveform: give --clock-phase")
             x = to_bipolar(read_bits(a.file, a.skip, a.count))
         if len(np.unique(x)) < 2:
             raise MeasureError("the bitstream never toggles")
-        s, ftone, _ = sndr(x, a.fs, a.fc, a.bw)
+        s, ftone, _ = sndr(x, a.fs, a.fc, a.bw, tone=a.tone)
     except MeasureError as e:
         print(f"sndr: {e}", file=sys.stderr)
         return 1

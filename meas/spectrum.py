@@ -24,6 +24,7 @@ def main(argv=None):
     ap.add_argument("--skip", type=int, default=80)
     ap.add_argument("--count", type=int, default=1024)
     ap.add_argument("--vdd", type=float, default=1.2)
+    ap.add_argument("--tone", type=float, default=10.2734375e6)
     ap.add_argument("--title", default="LEYRA whole circuit, schematic, tt: -6 dBFS at 10.27 MHz")
     a = ap.parse_args(argv)
     try:
@@ -31,7 +32,7 @@ def main(argv=None):
         if len(bits) < a.count:
             raise sndr.MeasureError(f"{len(bits)} clocks, {a.count} needed")
         x = sndr.to_bipolar(bits)
-        s, ftone, _ = sndr.sndr(x, FS, 10e6, 1e6)
+        s, ftone, _ = sndr.sndr(x, FS, 10e6, 1e6, tone=a.tone)
     except sndr.MeasureError as e:
         print(f"spectrum: {e}", file=sys.stderr)
         return 1

@@ -209,14 +209,21 @@ class Loop:
     integrates, the comparator strobes at its end), then phi2 with this clock's (int1 moves).
     The v returned is the latch the logic reads at the next phi1 edge. kick_sign = -1 models a
     kick of the wrong polarity (the v = +1 level); reset_residue is the fraction of x1 and x2 that
-    one reset clock leaves (0: a full reset)."""
+    one reset clock leaves (0: a full reset); reset_state (x1, x2) is what a reset leaves on a
+    mismatched die, as read at the kick clock (resonance bench), added to that fraction."""
 
-    def __init__(self, coef: Coefficients, kick_sign: int = +1, reset_residue: float = 0.0):
+    def __init__(self, coef: Coefficients, kick_sign: int = +1, reset_residue: float = 0.0,
+                 reset_state: tuple = (0.0, 0.0)):
         if kick_sign not in (+1, -1):
             raise ValueError("kick_sign must be +1 or -1")
         if not (isinstance(reset_residue, numbers.Real) and 0.0 <= reset_residue < 1.0):
             raise ValueError("reset_residue must be in [0, 1)")
+        r1, r2 = reset_state
+        for r in (r1, r2):
+            if isinstance(r, bool) or not isinstance(r, numbers.Real) or not abs(r) < 1.0:
+                raise ValueError(f"reset_state {reset_state!r}: each must be a number of magnitude below 1")
         self.coef, self.kick_sign, self.residue = coef, kick_sign, float(reset_residue)
+        self.r1, self.r2 = float(r1), float(r2)
         self.x1 = self.x2 = 0.0
         self.v = -1
         self.prev = Controls()
@@ -226,8 +233,8 @@ class Loop:
         # phi1 (controls of the last clock)
         _, c = cf.loop(bool(p.mode_bp), p.trim)
         if p.rst:
-            self.x1 *= self.residue
-            self.x2 *= self.residue
+            self.x1 = self.residue * self.x1 + self.r1
+            self.x2 = self.residue * self.x2 + self.r2
         else:
             self.x2 = (1.0 - cf.leak2) * self.x2 + c * self.x1
         if p.cal:
@@ -239,8 +246,8 @@ class Loop:
         # phi2 (controls of this clock)
         g, _ = cf.loop(bool(ctl.mode_bp), ctl.trim)
         if ctl.rst:
-            self.x1 *= self.residue
-            self.x2 *= self.residue
+            self.x1 = self.residue * self.x1 + self.r1
+            self.x2 = self.residue * self.x2 + self.r2
         elif ctl.cal:
             self.x1 = (1.0 - cf.leak1) * self.x1 + (cf.a_dac * self.kick_sign if ctl.kick else 0.0) \
                 - g * self.x2
@@ -497,10 +504,10 @@ class SearchResult:
 
 
 def search(coef: Coefficients, T: int = T_DEFAULT, kick_sign: int = +1, reset_residue: float = 0.0,
-           max_clocks: int = 3000) -> SearchResult:
+           max_clocks: int = 3000, reset_state: tuple = (0.0, 0.0)) -> SearchResult:
     """Cold start with en high (edge 0 samples it), bandpass, trim_preset low: logic and loop clock by
-    clock until cal_done rises or the search fails."""
-    logic, loop = CalLogic(T=T), Loop(coef, kick_sign, reset_residue)
+    clock until cal_done rises or the search fails. reset_state: x1, x2 that each reset leaves."""
+    logic, loop = CalLogic(T=T), Loop(coef, kick_sign, reset_residue, reset_state)
     logic.set_pins(rst_n=1, en=1, mode=0, trim_preset=0)
     v = loop.v
     for n in range(max_clocks):

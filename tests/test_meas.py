@@ -35,27 +35,57 @@ class TestSndr(unittest.TestCase):
         # holds 1/20 of the noise, so SNDR = 10 log10((amp^2/2) / (s^2/20)).
         n, amp, s = 8192, 0.5, 0.05
         x = self.tone_plus_noise(n, 10.1e6, amp, s)
-        got, ftone, _ = sndr.sndr(x, FS, 10e6, 1e6)
+        got, ftone, _ = sndr.sndr(x, FS, 10e6, 1e6, tone=10.1e6)
         want = 10 * np.log10((amp ** 2 / 2) / (s ** 2 / 20))
         self.assertAlmostEqual(got, want, delta=1.0)
         self.assertAlmostEqual(ftone, 10.1e6, delta=FS / n)
 
     def test_factor_of_two_in_amplitude_is_six_db(self):
         n = 8192
-        a1 = sndr.sndr(self.tone_plus_noise(n, 10.1e6, 0.5, 0.05), FS, 10e6, 1e6)[0]
-        a2 = sndr.sndr(self.tone_plus_noise(n, 10.1e6, 0.25, 0.05), FS, 10e6, 1e6)[0]
+        a1 = sndr.sndr(self.tone_plus_noise(n, 10.1e6, 0.5, 0.05), FS, 10e6, 1e6, tone=10.1e6)[0]
+        a2 = sndr.sndr(self.tone_plus_noise(n, 10.1e6, 0.25, 0.05), FS, 10e6, 1e6, tone=10.1e6)[0]
         self.assertAlmostEqual(a1 - a2, 6.02, delta=0.8)
 
     def test_band_width_counts(self):
         # twice the band: twice the noise, 3 dB less
         x = self.tone_plus_noise(8192, 10.1e6, 0.5, 0.05)
-        self.assertAlmostEqual(sndr.sndr(x, FS, 10e6, 1e6)[0] - sndr.sndr(x, FS, 10e6, 2e6)[0], 3.0, delta=0.8)
+        self.assertAlmostEqual(sndr.sndr(x, FS, 10e6, 1e6, tone=10.1e6)[0]
+                               - sndr.sndr(x, FS, 10e6, 2e6, tone=10.1e6)[0], 3.0, delta=0.8)
 
-    def test_tone_outside_band_is_noise(self):
-        # a tone 3 MHz away is not in a 1 MHz band about 10 MHz: the band is noise alone and its
-        # largest bin is noise, so the figure is near 0 dB, far from the in-band answer
+    def test_tone_outside_band_fails(self):
+        # a tone 3 MHz away is not in a 1 MHz band about 10 MHz: the band's largest bin is noise,
+        # not the applied tone, and an applied tone outside the band is refused too
         x = self.tone_plus_noise(8192, 13e6, 0.5, 0.05)
-        self.assertLess(sndr.sndr(x, FS, 10e6, 1e6)[0], 10)
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sndr(x, FS, 10e6, 1e6, tone=10.1e6)
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sndr(x, FS, 10e6, 1e6, tone=13e6)
+
+    def test_largest_bin_must_be_the_applied_tone(self):
+        # tone at 10.1 MHz with a spur at 9.8 MHz: the right tone passes while the spur is smaller;
+        # a spur larger than the tone fails, in both orders of the two frequencies
+        n, k = 8192, np.arange(8192)
+        rng = np.random.default_rng(5)
+        noise = 0.01 * rng.standard_normal(n)
+        for f_tone, f_spur in ((10.1e6, 9.8e6), (9.8e6, 10.1e6)):
+            small = 0.5 * np.sin(2 * np.pi * f_tone / FS * k) + 0.1 * np.sin(2 * np.pi * f_spur / FS * k) + noise
+            got, ftone, _ = sndr.sndr(small, FS, 10e6, 1e6, tone=f_tone)
+            self.assertAlmostEqual(ftone, f_tone, delta=FS / n)
+            self.assertLess(got, 20)  # the spur (-14 dBc) counts as distortion
+            large = 0.1 * np.sin(2 * np.pi * f_tone / FS * k) + 0.5 * np.sin(2 * np.pi * f_spur / FS * k) + noise
+            with self.assertRaises(sndr.MeasureError):
+                sndr.sndr(large, FS, 10e6, 1e6, tone=f_tone)
+        # through main: exit 1 and no figure
+        bits = np.sign(0.1 * np.sin(2 * np.pi * 10.1e6 / FS * k[:2048])
+                       + 0.5 * np.sin(2 * np.pi * 9.8e6 / FS * k[:2048]) + 0.05 * rng.standard_normal(2048))
+        path = write([str(int(b > 0)) for b in bits])
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            rc = sndr.main([path, "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"])
+        self.assertEqual(rc, 1)
+        self.assertNotIn("sndr_db", out.getvalue())
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(sndr.main([path, "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "9.8e6"]), 0)
 
     @staticmethod
     def ideal_loop(n, f=10e6 + 7 * FS / 1024):
@@ -76,18 +106,21 @@ class TestSndr(unittest.TestCase):
         # coherent tone over 1024 clocks (numpy run of the ideal loop); the same record measured
         # in a band about 6 MHz, where the noise is not shaped and no tone lies, scores far lower
         v = self.ideal_loop(1024)
-        self.assertAlmostEqual(sndr.sndr(v, FS, 10e6, 1e6)[0], 38.7, delta=1.5)
-        self.assertLess(sndr.sndr(v, FS, 6e6, 1e6)[0], 15)
+        f = 10e6 + 7 * FS / 1024
+        self.assertAlmostEqual(sndr.sndr(v, FS, 10e6, 1e6, tone=f)[0], 38.7, delta=1.5)
+        # about 6 MHz no tone lies: the band's largest bin is not the applied tone
+        with self.assertRaises(sndr.MeasureError):
+            sndr.sndr(v, FS, 6e6, 1e6, tone=6e6)
 
     def test_garbled_inputs_fail(self):
-        self.assertEqual(sndr.main([write(["1", "0", "x1"]), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6"]), 1)
-        self.assertEqual(sndr.main(["/nonexistent/bits.txt", "--fs", "40e6", "--fc", "10e6", "--bw", "1e6"]), 1)
-        self.assertEqual(sndr.main([write(["1"] * 2000), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6"]), 1)
-        self.assertEqual(sndr.main([write(["1", "0"] * 20), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6"]), 1)
-        self.assertEqual(sndr.main([write(["1", "0"] * 600), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6",
+        self.assertEqual(sndr.main([write(["1", "0", "x1"]), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"]), 1)
+        self.assertEqual(sndr.main(["/nonexistent/bits.txt", "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"]), 1)
+        self.assertEqual(sndr.main([write(["1"] * 2000), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"]), 1)
+        self.assertEqual(sndr.main([write(["1", "0"] * 20), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"]), 1)
+        self.assertEqual(sndr.main([write(["1", "0"] * 600), "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6",
                                     "--count", "2000"]), 1)
         with self.assertRaises(sndr.MeasureError):
-            sndr.sndr(np.array([1.0, np.nan] * 100), FS, 10e6, 1e6)
+            sndr.sndr(np.array([1.0, np.nan] * 100), FS, 10e6, 1e6, tone=10.1e6)
 
     def test_waveform_read_once_a_clock(self):
         # a latch output that holds bit n from 1 ns after edge n to the next edge: read just before
@@ -120,8 +153,37 @@ class TestSndr(unittest.TestCase):
         rng = np.random.default_rng(3)
         x = np.sign(np.sin(2 * np.pi * 10.1e6 / FS * np.arange(2048)) + 0.3 * rng.standard_normal(2048))
         path = write([str(int(b > 0)) for b in x])
-        self.assertEqual(sndr.main([path, "--fs", "40e6", "--fc", "10e6", "--bw", "1e6"]), 0)
+        self.assertEqual(sndr.main([path, "--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6"]), 0)
 
+
+    def waveform_with_states(self, x1_amp, x2_amp, n=1200):
+        # latch read 0.25 ns + n 25 ns: each bit held from 1 ns after an edge; x1, x2 sinusoids
+        rng = np.random.default_rng(4)
+        b = (np.sin(2 * np.pi * 10.1e6 / FS * np.arange(n)) + 0.3 * rng.standard_normal(n)) > 0
+        rows = ["time x1 x2 bs"]
+        for i in range(n):
+            for dt in (0.5e-9, 12.5e-9):
+                t = i * 25e-9 + dt
+                rows.append(f"{t:.6e} {x1_amp * np.sin(2 * np.pi * 10.1e6 * t):.5f} "
+                            f"{x2_amp * np.cos(2 * np.pi * 10.1e6 * t):.5f} {1.2 * b[i]:.2f}")
+        return write(rows)
+
+    def test_dead_integrator_gives_no_figure(self):
+        args = ["--fs", "40e6", "--fc", "10e6", "--bw", "1e6", "--tone", "10.1e6", "--clock-phase", "0.25e-9",
+                "--vdd", "1.2", "--skip", "80", "--count", "1024", "--min-peak", "0.1"]
+        quiet = lambda: (contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()))
+        for x1a, x2a, want in ((0.3, 0.2, 0), (0.3, 0.05, 1), (0.05, 0.3, 1), (0.0, 0.0, 1)):
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                rc = sndr.main([self.waveform_with_states(x1a, x2a)] + args)
+            self.assertEqual(rc, want, (x1a, x2a))
+            self.assertEqual("sndr_db" in out.getvalue(), want == 0)
+        self.assertAlmostEqual(sndr.peaks(self.waveform_with_states(0.3, 0.2), 0, 1e-5)["x1"], 0.3, delta=0.01)
+        # no state columns: refused, not passed
+        path = write(["time bs"] + [f"{i * 25e-9 + 0.5e-9:.6e} {1.2 * (i % 3 == 0):.2f}" for i in range(1200)])
+        a, b = quiet()
+        with a, b:
+            self.assertEqual(sndr.main([path] + args), 1)
 
 class TestResfit(unittest.TestCase):
     def ring(self, f0, n=160, r=0.999, amp=0.2, ph=0.785, d=0.01, noise=0.0, seed=2):
@@ -207,6 +269,19 @@ class TestSettle(unittest.TestCase):
         cm = (lambda s: 0.6 + 0 * s, 0.6)
         with self.assertRaises(settle.MeasureError):
             settle.measure(["time", "i", "cm"], self.record([dead, cm]), 100e-9, self.P, min_current=1e-4)
+
+    def test_cm_far_from_level_fails(self):
+        # one OTA off: its output common mode settles, but at 1.1 V, not near 0.6 V; either column
+        cur = (lambda s: -1e-3 + 0 * s, 0.0)
+        good = (lambda s: 0.6 + 0.1 * np.exp(-s / 20e-9), 0.7)
+        off = (lambda s: 1.1 + 0 * s, 1.1)
+        for cols in ((good, off), (off, good)):
+            with self.assertRaises(settle.MeasureError):
+                settle.measure(["time", "i", "cma", "cmb"], self.record([cur, *cols]), 100e-9, self.P,
+                               level=0.6, level_tol=0.1)
+        res = settle.measure(["time", "i", "cma", "cmb"], self.record([cur, good, good]), 100e-9, self.P,
+                             level=0.6, level_tol=0.1)
+        self.assertAlmostEqual(res["cma"][1], 0.6, delta=0.001)
 
     def test_not_settled_fails(self):
         ramp = (lambda s: 0.6 + 0.2 * s / 1e-6, 0.6)      # still moving at the end
@@ -431,6 +506,13 @@ class TestFollow(unittest.TestCase):
         self.assertEqual(follow.main([write(["time bs cal_done u x1", "0 0 0 0 0"]), "--vdd", "1.2"]), 1)
         self.assertEqual(follow.main(["/nonexistent/lp.txt", "--vdd", "1.2"]), 1)
 
+    def test_dead_integrator_fails(self):
+        # a bitstream that follows, with either integrator's peak under 0.1 V: no figure
+        for a1, a2 in ((0.3, 0.05), (0.05, 0.3), (0.0, 0.0)):
+            with self.assertRaises(follow.MeasureError):
+                follow.measure(self.record(x1amp=a1, x2amp=a2), self.VDD)
+        self.assertGreater(follow.measure(self.record(x1amp=0.12, x2amp=0.11), self.VDD)["follow"], 0.85)
+
 
 import branch  # noqa: E402
 
@@ -466,3 +548,41 @@ class TestBranch(unittest.TestCase):
             branch.measure(self.record(n=30), self.record(n=30), 4, 64, 17, 0.25)
         self.assertEqual(branch.main([write(["time x1", "0 zz"]), write(["time x1", "0 0"])]), 1)
         self.assertEqual(branch.main(["/nonexistent/a.txt", "/nonexistent/b.txt"]), 1)
+
+
+import mode_change  # noqa: E402
+
+
+class TestModeChange(unittest.TestCase):
+    VDD = 1.2
+
+    def record(self, first=37, drop=62, rise=65, n_clk=100, x1amp=0.3, x2amp=0.2, toggle=True):
+        t = np.arange(0, n_clk * 25e-9, 0.5e-9)
+        k = np.floor((t - mode_change.PHI1) / 25e-9)
+        done = ((k >= first) & ((k < drop) | (k >= rise))) * self.VDD
+        bs = ((k % 3 == 0) if toggle else (k > -10)) * self.VDD
+        x1 = x1amp * np.sin(2 * np.pi * 9.9e6 * t)
+        x2 = x2amp * np.cos(2 * np.pi * 9.9e6 * t)
+        return {"time": t, "bs": bs.astype(float), "cal_done": done, "x1": x1, "x2": x2}
+
+    def test_known_answer(self):
+        change = mode_change.PHI1 + 60 * 25e-9 + 5e-9
+        r = mode_change.measure(self.record(), self.VDD, change)
+        self.assertEqual((r["first_rise"], r["change"], r["drop"], r["rise"]), (37, 61, 62, 65))
+        self.assertAlmostEqual(r["peak"], 0.3, delta=3e-3)
+        r = mode_change.measure(self.record(x1amp=0.2, x2amp=0.35), self.VDD, change)
+        self.assertAlmostEqual(r["peak"], 0.35, delta=3e-3)
+        self.assertAlmostEqual(r["peak_x1"], 0.2, delta=3e-3)
+
+    def test_no_drop_or_no_rise_fails(self):
+        change = mode_change.PHI1 + 60 * 25e-9 + 5e-9
+        for rec in (self.record(drop=200), self.record(rise=200), self.record(first=70),
+                    self.record(toggle=False), self.record(x1amp=0.05), self.record(x2amp=0.05)):
+            with self.assertRaises(mode_change.MeasureError):
+                mode_change.measure(rec, self.VDD, change)
+
+    def test_garbled_fails(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(mode_change.main([write(["time bs cal_done x1", "0 0 0 0"]), "--vdd", "1.2",
+                                               "--change", "1e-6"]), 1)
+            self.assertEqual(mode_change.main(["/nonexistent/m.txt", "--vdd", "1.2", "--change", "1e-6"]), 1)

@@ -186,6 +186,26 @@ class TestSearch(unittest.TestCase):
             cf = with_untrimmed_error(df, LEAKY)
             self.assertEqual(search(cf, reset_residue=0.3).final_code, search(cf).final_code)
 
+    def test_reset_state(self):
+        # a reset leaves (x1, x2); the kick then gives x1 = (1 - e1) x1 + a_dac - g x2
+        cf = LEAKY
+        lp = Loop(cf, reset_state=(0.03, -0.05))
+        lp.clock(Controls(rst=1))
+        lp.clock(Controls(rst=1))
+        self.assertEqual((lp.x1, lp.x2), (0.03, -0.05))
+        lp.clock(Controls(rst=0, kick=1))
+        g = cf.g_of_code(CODE_MID)
+        self.assertAlmostEqual(lp.x1, (1 - cf.leak1) * 0.03 + cf.a_dac + g * 0.05, places=12)
+        # design review D1: x2 of +0.21 flips the kicked sign; 4 % of the kick stays in the budget
+        for df in (-300e3, +300e3):
+            c2 = with_untrimmed_error(df, LEAKY)
+            self.assertTrue(search(c2, reset_state=(0.0, 0.21)).failed)
+            for r in ((0.016, 0.016), (-0.016, 0.016), (0.016, -0.016), (-0.016, -0.016)):
+                res = resonance_hz(c2, search(c2, reset_state=r).final_code) - F_IF
+                self.assertLessEqual(abs(res), 19e3, f"{r} at {df / 1e3:+.0f} kHz")
+        with self.assertRaises(ValueError):
+            Loop(cf, reset_state=(float("nan"), 0.0))
+
     def test_expected_decisions_api(self):
         cf = with_untrimmed_error(+300e3, LEAKY)
         d = expected_decisions(a=cf.a, a_dac=cf.a_dac, g_c0=cf.g_c0, g_c16=cf.g_c16, g_c31=cf.g_c31,

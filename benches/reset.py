@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "meas"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import numpy as np  # noqa: E402
+
+import coef as coefm  # noqa: E402
+import rings  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+RESET_FIRST = 10
+RESET_SEARCH = 2    # the logic's reset before each kick
+RING = 3            # clocks of ringing before the search's reset
+MIN_RING = 0.2      # full-scale units: the first ring must reach this
+
+
+def residues(t, x1, x2, kicks, min_ring=MIN_RING):
+    """Largest |x1| and |x2| (full-scale units) at the kick clocks, and the first ring's peak |x1|
+    over the clocks after its kick. Raises on a dead ring."""
+    if len(kicks) < 2:
+        raise coefm.MeasureError("two kicks are needed: the second follows the search's reset")
+    r1 = coefm.sample(t, x1, kicks)
+    r2 = coefm.sample(t, x2, kicks)
+    ring = coefm.sample(t, x1, np.arange(kicks[0] + 1, kicks[0] + 1 + RING))
+    peak = float(np.max(np.abs(ring)))
+    if peak < min_ring:
+        raise coefm.MeasureError(f"dead ring: x1 reached {peak:.4f} of full scale after the kick")
+    return dict(x1=float(np.max(np.abs(r1))), x2=float(np.max(np.abs(r2))), ring=peak,
+                x1_each=r1.tolist(), x2_each=r2.tolist())
+
+
+def main():
+    header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
+    folder = sr.env("SIGNOFF_DIR")
+    fields, kicks, last = rings.ring_schedule([16, 16], reset_first=RESET_FIRST,
+                                              reset_next=RESET_SEARCH, ring=RING)
+    fields["OPTIONS"] = rings.OPTIONS
+    fields["TMAX"] = rings.TMAX
+    fields["TSTOP"] = f"{coefm.clock_time(kicks[-1]) + 1e-9:.4e}"
+    fields["PRINT_DEVICE"] = ""
+    text = sr.deck("reset residue", header, netlist, sr.body("ring.sp", fields))
+    sr.run(folder, "reset", text, ["ring_done"])
+    rec = sr.read_table(os.path.join(folder, "ring.txt"))
+    r = residues(rec["time"], rec["x1"], rec["x2"], kicks)
+    for i, (a, b) in enumerate(zip(r["x1_each"], r["x2_each"])):
+        print(f"kick{i}_x1_fs = {a:+.5f}")
+        print(f"kick{i}_x2_fs = {b:+.5f}")
+    print(f"ring_peak_fs = {r['ring']:.4f}")
+    print(f"residue_x1_fs = {r['x1']:.5f}")
+    print(f"residue_x2_fs = {r['x2']:.5f}")
+    print(f"residue_fs = {max(r['x1'], r['x2']):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sr.BenchError, coefm.MeasureError) as e:
+        print(f"reset: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -98,3 +98,137 @@ The whole circuit with the logic, cold start in lowpass (mode = 1), a -6 dBFS to
 swing budget; c about 0.5 keeps it there), the bitstream's 8-clock average following the input
 with a correlation of 0.959. The same bench runs at every corner as the own rows lowpass_follow and
 lowpass_swing (figures in the datasheet).
+
+## OTA DC gain (gain, every locked corner)
+
+Each OTA alone, its outputs fed back to its inputs through a 1 Gohm / 1 F low-pass around vcmi (the
+loop is closed for the operating point and open above 1 nHz), the AC drive in series with the inputs,
+the CMFB static (phase 1 held) with its control node on its DC law, 0.5 pF / 1 pF load stand-ins;
+the differential gain read at 10 Hz.
+
+    signoff sim checks/checks.toml gain --corner tt,ss_cold,ss_hot,ff_hot --out build/checks/gain
+
+| corner | ota1 (dB) | ota2 (dB) |
+|---|---|---|
+| tt | 67.1 | 66.6 |
+| ss_cold | 69.5 | 68.7 |
+| ss_hot | 64.8 | 64.2 |
+| ff_hot | 61.9 | 61.6 |
+
+Schematic, with the reset's output short (off) in place. Below the architecture's 70 dB target at
+every corner (design review R3), 8 dB short at ff_hot. The figures agree with the leaks fitted from
+the transistor rings at tt (resonance bench, nominal): leak1 0.00139 against (Ctot / Ci1) / A =
+2.8 / 2265 = 0.00124, leak2 0.000468 against 1.0 / 2138 = 0.000468. With the ff_hot and the ss_hot
+gains in the model's leaks (leak_from_gain), the search's worst residual over -450 to +450 kHz
+untrimmed (5 kHz steps, comparator offset 0 and +-4 % of the kick) is 19.57 kHz, the same as at
+70 dB (model, worst_residual); the 70 dB target itself stays open (pending row design_check_ota_gain).
+
+## Reset residue and what the search tolerates (reset, own rows reset_residue and reset_residue_mismatch)
+
+The reset bench (benches/reset.py) runs the whole core in cal as the logic drives it: 10 reset
+clocks, a kick at code 16 and 3 clocks of ringing (x1 about 0.4 FS), then the search's 2-clock
+reset and the next kick; x1 and x2 are read at the read point of each kick clock (11 ns into phi1,
+as the ring fit reads them) and the larger magnitude is the figure. No figure unless the first ring
+reaches 0.2 FS.
+
+    signoff sim signoff/leyra.toml reset --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/wB/reset_corners
+    signoff sim signoff/leyra.toml reset --corner tt --samples 10 --seed 1 --out build/wB/reset_mm
+
+| case | x1 (FS) | x2 (FS) | figure (FS) |
+|---|---|---|---|
+| inputs and stage-1 outputs shorted (before), tt nominal | 0.0069 | 0.0268 | 0.0268 |
+| before, tt, 3 samples (seed 1) | 0.044 to 0.092 | 0.048 to 0.150 | 0.085 to 0.150 |
+| outputs shorted too (as committed), tt / ss_cold / ss_hot / ff_hot | 0.0010 / 0.0010 / 0.0013 / 0.0017 | 0.0010 / 0.0010 / 0.0014 / 0.0018 | 0.0010 to 0.0018 |
+| as committed, tt, 10 samples (seed 1) | 0.0004 to 0.0236 | 0.0003 to 0.0200 | 0.0013 to 0.0236 |
+
+Schematic; the "before" rows ran with the rings' step capped at 0.1 ns, the others with the
+1 ns TMAX that the ring bodies now take (the ten samples gave the same figures within 0.0001 FS
+both ways). The limit, 0.016 FS, is 4 % of the 0.4 FS kick, the architecture's offset budget for the
+search. The model's search (leaks from 70 dB, untrimmed -450 to +450 kHz) started from a reset state
+of +-0.015 FS in x1 and x2, every sign pair, ends at the same worst residual as from zero (17.9 kHz
+in 10 kHz steps); from +-0.020 FS, 19.4 kHz, over the search's 19 kHz budget; +0.21 FS in x2 makes
+the search fail (the kicked sign flips, design review D1). With each of the ten samples' own
+(x1, x2) the worst residual is 19.6 kHz (17.9 kHz with none; 5 kHz steps).
+
+What is left on a mismatched die is the OTAs' offset, held once the reset opens, not charge kept on
+the integrating caps: in reset x1 and x2 sit within 0.007 FS, and the step comes at the release
+(LEYRA design notes, Integrators 13 and 14). Four of the ten samples miss the row
+(reset_residue_mismatch, pending).
+
+The planted fault tests/faults/circuit_reset_short.patch (ota2's input short wired to vcm) gives
+0.851 / 0.821 / 0.837 / 1.004 FS at tt / ss_cold / ss_hot / ff_hot on a patched copy of the tree
+(`signoff sim signoff/leyra.toml reset --corner tt,ss_cold,ss_hot,ff_hot --samples 0`), against
+0.0010 to 0.0018 FS without it; the ring stays alive, so each run gives its figure.
+
+## Crossed corners (make crossed)
+
+Each block's shortest bench once at the corners that the lock does not pair, outside CI, with its
+own configuration (checks/crossed.toml: the locked corners stay as they are; the locked rows are
+judged at these corners, the design checks' figures are printed):
+
+    make crossed        # signoff sim checks/crossed.toml settle1 settle2 stab biasck comp clk pd --corner x_... -j 3 --out build/crossed
+
+| crossing | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| x_sf, x_fs | sf, fs | 1.2 | 27 | typical |
+| x_ff_cold_hv | ff | 1.26 | -20 | bcs |
+| x_ss_hot_hv | ss | 1.26 | 85 | wcs |
+| x_tt_lv_cold, x_tt_lv_hot, x_tt_hv_cold, x_tt_hv_hot | tt | 1.14 / 1.26 | -20 / 85 | typical |
+| x_ss_hot_bcs | ss | 1.14 | 85 | bcs (the lock pairs ss with wcs) |
+| x_ff_hot_wcs | ff | 1.26 | 85 | wcs (the lock pairs ff with bcs) |
+
+Blocks and benches: int1 settle1, int2 settle2, the OTAs stab, bias biasck, comp with dac and ffsum
+comp (the comparator bench also checks the DAC levels and settling and the summer's weights; dac and
+ffsum have no shorter bench of their own), clkgen clk, power-down pd. Run of 2026-12-20 18:00 to
+18:39 UTC on the working tree of that time (schematic; int1, trim and ota1 in the middle of their
+rewrite into unit capacitors for the layout, see below).
+
+| crossing | settle1 t (ns) | settle2 t (ns) | stab pm int1 / int2 / cm1 / cm2 (deg) | comp decision at 1 mV (ns) | DAC settle (ns) | clk non-overlap (ns) | bias I (uA), start-up (ns) | pd (uA) |
+|---|---|---|---|---|---|---|---|---|
+| x_sf | 7.26 | 7.22 | 67.2 / 95.0 / 63.6 / 77.1 | 0.88 | 1.73 | 0.176 | 20.3, 165 | 0.14 |
+| x_fs | 7.60 | 7.17 | 66.9 / 95.4 / 63.7 / 77.2 | 0.88 | 1.99 | 0.136 | 20.5, 165 | 0.24 |
+| x_ff_cold_hv | 5.69 | 6.89 | 62.9 / 92.3 / 60.3 / 73.0 | 0.65 | 1.20 | 0.260 | 21.5, 134 | 0.29 |
+| x_ss_hot_hv | 8.88 | 9.76 | 69.1 / 97.2 / 67.1 / 80.5 | 1.04 | 2.62 | 0.094 | 20.1, 199 | 0.24 |
+| x_tt_lv_cold | no operating point | no operating point | 68.9 / 89.0 / 62.2 / 77.6 | 0.91 | 1.92 | 0.126 | 19.9, 164 | no operating point |
+| x_tt_lv_hot | 9.19 | 8.18 | 67.5 / 100.3 / 65.7 / 77.1 | 1.04 | 2.05 | 0.116 | 20.2, 166 | 0.61 |
+| x_tt_hv_cold | no operating point | 6.21 | 66.1 / 86.3 / 62.7 / 77.4 | 0.77 | 1.68 | 0.196 | 20.7, 164 | no operating point |
+| x_tt_hv_hot | 8.42 | 7.43 | 66.0 / 98.8 / 65.7 / 77.0 | 0.90 | 1.83 | 0.177 | 20.8, 165 | 0.66 |
+| x_ss_hot_bcs | 8.86 | 7.30 | 68.3 / 99.2 / 65.4 / 75.2 | 1.23 | 2.60 | 0.074 | 19.5, 136 | 0.21 |
+| x_ff_hot_wcs | 8.50 | 8.46 | 66.7 / 95.1 / 66.3 / 79.5 | 0.78 | 1.52 | 0.230 | 21.5, 199 | 2.13 |
+| limit | <= 11 (row) | <= 11 (row) | >= 60 / 60 / 45 / 45 (rows) | <= 1.5 (architecture) | | > 0 | 20, <= 500 (startup row, whole core) | <= 3 (row) |
+
+Every figure that was measured meets its row or target (pass); the closest are settle2 at
+x_ss_hot_hv (9.76 ns; 10.12 ns at the locked ss_hot), OTA 1's differential and CM margins at
+x_ff_cold_hv (62.9 and 60.3 deg) and pd at x_ff_hot_wcs (2.13 uA; 2.05 uA at the locked ff_hot).
+At the locked ss_hot the same tree gave settle1 9.78 ns, settle2 10.12 ns and stab 71.6 / 99.6 /
+67.1 / 80.7 deg (`signoff sim signoff/leyra.toml stab settle1 settle2 --corner tt,ss_hot`).
+
+Not measured (a miss, not a pass): settle1 at both tt -20 C crossings, settle2 at x_tt_lv_cold and
+pd at both tt -20 C crossings stop at "Transient op failed, timestep too small" (trouble with node
+vcm). This is not the integrators failing at tt -20 C: the whole core runs there (reset bench, added
+to checks/crossed.toml for this case, `signoff sim checks/crossed.toml reset --corner
+x_tt_lv_cold,x_tt_hv_cold --samples 0`: ring 0.401 FS, residue 0.0011 / 0.0008 FS), and with the committed int1, int2, ota1, ota2 and trim plus the D1 output switch the
+same decks find their operating point at tt -20 C (pd 0.116 uA, settle1 6.60 ns; the committed
+cells alone 0.094 uA). The failure came with the working tree's int1/trim/ota1 rewrite; it is to be
+rerun once that rewrite settles.
+
+## int2's leak and its late step (leak2, every locked corner)
+
+int2 with an ideal x1 (through 100 ohm) and int1 held in reset with its outputs apart, so that only
+int1's g branch (code 16) loads x2, as in the loop; a 0.2 V step in clock 2, six clocks held, a
+-0.4 V step in clock 10, six clocks held. leak2_hold from the two held stretches (an offset step
+cancels between them); late_read_pct and late_end_pct: the part of clock 2's step still to come at
+the rings' read point (11.1 ns into phi1) and at the end of phi1, against its value in phi2.
+
+    signoff sim checks/checks.toml leak2 --corner tt,ss_cold,ss_hot,ff_hot --out build/checks/leak2
+
+| corner | leak2_hold | late at the read point (%) | late at the end of phi1 (%) |
+|---|---|---|---|
+| tt | 0.00048 | 0.026 | 0.016 |
+| ss_cold | 0.00027 | 0.155 | 0.084 |
+| ss_hot | 0.00046 | 0.187 | 0.097 |
+| ff_hot | 0.00094 | 0.047 | 0.044 |
+
+Schematic. The leak is positive at every corner (finite gain); the slow corners' late part is what
+the ring fit reads as a negative leak (resonance bench at ss_hot, same tree: leak2 -0.0013, leak1
+0.0023, error 15.15 kHz, agreement 0.64 kHz; LEYRA design notes, Integrators 15).

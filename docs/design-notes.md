@@ -68,6 +68,44 @@ each block.
     10 MHz folds back into the band. Fix: the gate four times wider (24/0.5 and 32/0.13 um, 394 ohm
     worst at ss_cold, ron design check) with its NOR and inverter four times stronger. Result: see
     the LEYRA review table, row R13 and the design checks.
+13. **Reset left a mismatch-sized residue** (LEYRA design review, D1). The reset bench (whole core
+    in cal: a ring, then the search's 2-clock reset; x1 and x2 read at the kick clock) gave 0.085 to
+    0.150 FS at tt over 3 mismatch samples, and 0.027 FS in x2 on the nominal netlist. Cause: with
+    only the inputs and stage-1 outputs shorted, the output stages ran open loop with Ci1 and Ci2 in
+    place, so each integrating cap kept the output stages' mismatch (and on the nominal netlist, x2's
+    slow pull-together through the Miller caps) as differential charge. The caps cannot simply be
+    shorted: the OTAs' input and output common modes differ (0.30 and 0.6 V). Fix: each OTA's rst also
+    shorts its outputs (NMOS 64/0.5 um, 250 ohm at ss_cold), so that with the inputs shorted every Ci
+    holds (x+ - x-) - (s+ - s-) = 0 whatever the output stages do. A 32 um switch left 0.007 FS in
+    x2 during reset on one sample; 64 um halves it. Now 0.0010 to 0.0018 FS nominal over the four
+    corners and 0.0013 to 0.0236 FS over 10 samples at tt (schematic, reset bench,
+    `signoff sim signoff/leyra.toml reset --corner tt --samples 10 --seed 1`). The switch loads
+    the outputs by its off-state overlap only: settle1 7.35 / 9.78 ns, settle2 7.16 / 10.12 ns and
+    stab 66.9 / 95.5 / 63.7 / 77.1 deg at tt, 71.6 / 99.6 / 67.1 / 80.7 deg at ss_hot (settle2 at
+    ss_hot without the switch, same tree: 10.20 ns).
+14. **The residue left is the OTAs' offset** (row reset_residue_mismatch, 4 of 10 samples over
+    0.016 FS). In reset the outputs sit within 0.007 FS of each other; the step comes when the reset
+    opens (sample 10004: x1 0.006 in reset, 0.027 FS 1 ns after release). Each OTA then holds its
+    input offset across the summing nodes: in phase 1 Cx (0.5 pF a side) sits across int1's summing
+    nodes next to Ci1 (0.5 pF), so x1 is about twice OTA 1's offset, and in the kick clock's phase 1
+    int2 adds c x1 and its own offset step to x2. Not fixed: it needs a smaller OTA offset (larger
+    input pair and folding sinks) or an offset-storing reset; the model's search with each sample's
+    measured residue ends at most 19.6 kHz off (17.9 kHz with none; search budget 19 kHz).
+15. **int2's leak fitted negative at the slow corners** (resonance bench at ss_hot: leak2 -0.0013,
+    a ring that grows). Not a charge gain: int2 with an ideal x1 and int1 in reset as its g-branch
+    load (leak2 design check) holds x2 with a positive leak, 0.00048 / 0.00027 / 0.00046 / 0.00094
+    a clock at tt / ss_cold / ss_hot / ff_hot, as OTA 2's 61.6 to 68.7 dB gain predicts. Cause:
+    int2's transfer is not complete at the rings' read point (11 ns into phase 1) at the slow
+    corners: 0.15 % (ss_cold) and 0.19 % (ss_hot) of a 0.2 V step arrive after it, against 0.03 %
+    at tt (still 0.08 and 0.10 % at the end of phase 1; OTA 2 recovers with a slow tail from the
+    loads that switch onto x2 at each phase start, the CMFB reference pair and int1's g branch).
+    The late part shows in the next sample as if x2 had grown by itself: the ring fit, fed an ideal
+    ring whose int2 steps arrive 0.1 % late, returns leak2 -0.0013 instead of +0.00045. The loop
+    sees the same tail (int1's g branch and the comparator sample x2 at the end of phase 1), so it
+    is a small real delay of int1's -g x2 term, not only an error of the read; the model's
+    agreement with the transistors stays 0.64 kHz at ss_hot. Not fixed: the fit could carry a term
+    in the previous clock's x1 to separate it; OTA 2's tail is what settle2 shows at ss_hot
+    (10.1 ns against 11 ns).
 
 ## Periphery (bias, clkgen, comp, dac, ffsum)
 
@@ -165,3 +203,138 @@ each block.
     held a row for sndr_lowpass, a stretch row that is printed and gates nothing, so nothing failed
     under it, and a pending row with nothing under it fails. Fix: that row removed; the stretch row
     is named in the model's pending entry instead.
+12. **The whole-core decks stepped at 0.1 ns at most** (design review R11). Cause: `.tran 0.1n
+    TSTOP` with no maximum step caps the internal step at the print step. Fix: a maximum step of
+    1 ns in every whole-core deck (rings, whole, whole_typ, whole_lp, power, startup, mode_change).
+    At tt, schematic, the machine shared (load 4 to 14 on 8 cores): whole_typ 2687 s of CPU for
+    1104 clocks (116 time points, 494 iterations and 2.4 s a clock), SNDR 38.42 dB; whole 507 s
+    (2.04 s a clock); resonance 406 s; whole_lp 500 s. whole_typ is still over the 30-minute aim,
+    and no setting below reaches it without moving a figure. Where a clock goes: a third of the
+    time points lie within 2.5 ns after the clock edges, where the pulse corners are breakpoints
+    and the clock generator and the comparator switch; device evaluation is about 90 % of the CPU
+    (418 MOSFETs, about 5 ms an iteration; the summer holds 120 of them).
+    Tried and not taken (80 clocks, tt, against the 1 ns run): maximum step 2 ns -4 % of the
+    iterations; vntol 1e-5 with abstol 1e-10 -2 %; bypass and KLU 0 %; the logic's three
+    observation outputs unbridged -1.4 %; smooth tanh clocks without breakpoints halved the time
+    points and doubled the iterations a point (no gain; 73,000 iterations with a 0.5 ns step); gear
+    with reltol 1e-3 slower; trtol 50 -13 % and reltol 2e-3 with trtol 50 -21 %, but that
+    last one moved c by 0.135 % and changed the bitstream from clock 44 (below).
+    Check against the tight reference (gear, reltol 1e-4, 0.1 ns), tt, schematic, same netlist:
+
+    | setting | coefficient rings (a_dac, c, g at codes 0/16/31), worst | leaks | whole_typ deck, decisions over conversion clocks 40 to 98 | CPU |
+    |---|---|---|---|---|
+    | gear, reltol 1e-4, step 0.1 ns (reference) | | | | rings 663 s; 100 clocks 2328 s |
+    | trap, reltol 1e-3, trtol 20, step 0.1 ns (before) | 0.031 % | within 1e-4 | | rings 157 s |
+    | trap, reltol 1e-3, trtol 20, step 1 ns (now) | 0.074 % (a_dac) | within 4e-4 (leak2) | identical (cal_done at clock 37 in both) | rings 108 s |
+    | trap, reltol 2e-3, trtol 50, step 1 ns (refused) | 0.135 % (c) | 1.3e-3 | 20 of 59 differ, from clock 44 | rings 72 s |
+
+    The idle clocks before cal_done (the comparator at a near-zero input while the logic waits)
+    decide differently in every setting and are not compared. The same decisions over the record
+    give the same SNDR on it. The whole_typ deck at the 0.1 ns step against the 1 ns step, same
+    cells, 593 clocks: identical decisions over clocks 40 to 591, SNDR 37.74 dB in both over 512
+    clocks from clock 80, 4.41 against 2.43 s of CPU a clock. The power and startup benches moved from gear to these settings: power
+    5.481 against 5.482 mW (gear, step 0.1 ns), 102 s against 527 s of CPU; startup 225.5 ns and
+    4.555 mA in both, 155 s against 890 s.
+13. **power and whole_typ passed on a dead loop** (design review D2): with ib1 and ib2 at vdd, the
+    summer's direct input path alone toggles the comparator. Cause: each bench's alive test looked
+    at the bitstream and the supply only. Fix: no figure unless each integrator's peak reaches 0.1 V
+    over the clocks measured: in power (x1, x2 saved), whole_typ (x1, x2 written beside the bits;
+    meas/sndr.py --min-peak), whole_lp (meas/follow.py --min-peak, at 0.05 V: x2 swings only 0.13 V
+    in lowpass at tt, and a dead integrator a few mV), whole (each peak before
+    peak_swing_v) and the new mode_change bench. startup had the same hole (the supply current of
+    the bias cell and the periphery clears its 0.1 mA floor): it now asks both OTA output common
+    modes to settle within 0.1 V of 0.6 V. stab (OTA currents, output CM, crossover), settle1 and
+    settle2 (current and step size) and resonance (ring amplitude) had alive tests already.
+    Shown on copies with ib1 and ib2 tied to vdd inside the core, tt: whole_typ gives x1 4.8 mV and
+    x2 2.2 mV peak and no figure (33.99 dB without the peak test, the row's limit 26 dB); power
+    gives 3.5 and 2.0 mV and no figure (0.329 mW without it); startup gives no figure (output common
+    modes at 0 V; without the level test 200.5 ns, a pass, on 0.24 mA); whole_lp gives no figure
+    already by its toggle test (in lowpass the dead loop's bitstream is stuck).
+14. **settle1 and settle2 drove the DAC plates from ideal levels** 1.0 ns into phase 2 through
+    250 ohm (design review D3); the dac cell reaches half step 1.90 ns after phi2 at ss_hot through
+    620 ohm switches. Fix: both benches take their clocks from the clkgen cell, the strobe and v
+    from the comp cell (1 mV at the strobe, its slowest decision, through 1 kohm and 0.45 pF a side
+    as the comparator bench takes the summer's output) and the plates from the dac cell; the dac is
+    held in cal (plates at vcm) until clock 3. t_ns is now taken from p2's (settle2: p1's) own rise.
+    First run: the operating point failed at ss_cold (NaN on every node) with the comparator
+    evaluating at t = 0. Fix: phi1 high from t = 0, so the comparator sits in reset at the
+    operating point, and the SR latch started at v = 0.
+    Result (schematic, the cells of this run): settle1 8.43 / 9.75 ns at ss_cold / ss_hot (7.61 at
+    tt), the plates at half step 1.07 / 1.17 ns after p2; settle2 9.74 / 9.95 ns (7.35 at tt). The
+    former decks on the same cells: settle1 8.45 ns at ss_cold, settle2 9.71 / 9.84 ns. The
+    summer's clock-gate load is not in these benches (the comparator bench estimates 150 fF a
+    clock net): its plates reach half step 1.78 / 1.90 ns after the bench's phi2.
+15. **The SNDR script took the band's largest bin as the signal, whatever it was.** A spur or an
+    idle tone larger than the applied tone would have been scored as the signal. Fix:
+    meas/sndr.py takes the applied tone (--tone) and gives no figure unless the largest in-band
+    bin lies within one bin of it.
+16. **No transistor run had a mode change while enabled** (design review R9). Fix: the mode_change
+    bench: the core with the logic, trim_preset high, lowpass from a cold start, bandpass from
+    clock 60, -6 dBFS at 10.27 MHz; rows mode_change_swing and mode_change_recal at tt. At tt
+    (schematic): cal_done rose at clock 37, dropped 2 clocks after the change and rose again
+    after 4; peak after the change x1 0.376 V, x2 0.199 V.
+
+## Layout (int1)
+
+1. **LVS refused the schematic**: "the schematic holds ideal elements" (XOTA/XCMap and 45 more).
+   Cause: the bottom-plate and wire-load estimates (the kit's cparasitic) have no drawn
+   counterpart. Fix: those lines deleted from int1, ota1 and trim; the extraction now gives these
+   capacitances.
+2. **DRC: 220 ContBar errors and M1/M2 minimum-area errors** on the first GDS. Causes: contact
+   corners rounded one by one to the 5 nm grid, so some contacts came out 0.155 or 0.165 um wide
+   and read as contact bars; single-finger drains (0.16 x 0.5 um of Metal1) and short drain buses
+   under the minimum area. Fix: contact centres snapped first, drains under 0.8 um lengthened, bus
+   and gate bar minimum lengths.
+3. **Summing nodes carried 430 fF of wiring, 203 fF of it to each other** (first extraction).
+   Cause: routing tracks at minimum space, in name order, so sn ran beside sp in every channel and
+   along the trunks at the far side of the block. Fix: tracks and trunks 0.5 um apart, the trunks
+   on the devices' side, devices on sensitive nets first in each row, and each sensitive net
+   between two static ones: 107 fF on sp, 110 fF on sn.
+4. **The extracted int1 did not integrate in settle1** (ss_cold: x1 before the step -1 mV against
+   -0.22 V on the schematic, step 0.41 V, no figure). The output common mode swung from rail to
+   rail between the phases for the whole run. Cause: the CMFB's nodes (vctl, cm, the reference
+   caps' plates) carried 90 to 140 fF of wiring against the 2 to 3 fF estimated, every net between
+   two rows going round through the trunks at the block's side. Fix: the CMFB caps, the Miller caps
+   and the zero resistors in the OTA's NMOS row beside their switches; nets between transistor rows
+   only rise on a Metal5 column near their devices. vctl 60 fF; x1 integrates (-0.19 V) and
+   settles in 10.7 ns at ss_cold.
+5. **Settling 11.6 ns at ss_hot** (limit 11). Cause: the trim's bottom-plate nodes carried 120 to
+   170 fF each (the trim columns in a cap row at the bottom, their PMOS in the top row); at code 16
+   four of them hang on the g branch's inner node, which joins the summing node in phase 2. Fix:
+   each trim bit's NMOS, column and PMOS side by side in int1's switch row (30 fF each), and Cx,
+   its dummy and CL beside their switches: 11.1 to 11.3 ns, still over.
+6. **OTA 1 in one row** (NMOS groups and PMOS wells in signal order) settled in 23 ns at ss_hot,
+   twice the two-row OTA. Cause not found (its bias nodes and cm carried 100 to 120 fF); not kept.
+7. **Settling 12.95 ns at ss_cold and 11.50 ns at ss_hot** on the extracted layout with settle1 as
+   reworked for the DAC drive (schematic 8.43 and 9.75 ns); open. With the wiring of the CMFB's
+   nodes (vctl, cm, ry, rxa, rxb, dm: 16 to 90 fF each) taken out of the extracted netlist the
+   figure at ss_cold is 9.11 ns; without that of all of OTA 1's inner nodes 9.30 ns; without that of
+   the summing side (sp, sn, jp, jn, kp, kn, xb and the trim's bottom plates) 10.16 ns. A CMFB
+   gathered under its top sources cut rxa and rxb to 38 fF but gave 14.4 ns (not kept): the figure
+   follows the common mode's recovery from the bench's start, which these nodes set. Next: a
+   compact OTA with the CMFB beside XPK, and device metal with the gate bar further from the drains
+   (vctl 14 fF to p1b and cm 13 fF to ta and tb sit in the devices themselves).
+8. **Settling 11.47 ns at ss_hot** (ss_cold 10.10 ns, 3520 fF of wiring) on the extracted layout
+   with settle1 given 8 idle clocks before the step, so that the output common mode's start-up is
+   out of the figure. At ss_hot the summing side matters most: without
+   its wiring (sp, sn, jp, jn, kp, kn, xb, ogp, ogn, osp, osn, trim bottom plates) 10.34 ns,
+   without all of OTA 1's inner nodes 11.05 ns (wiring capacitors deleted from the extracted
+   netlist, ngspice on the bench's own deck). Causes:
+   - OTA 1's reset switches (XRI, XRS, XRO) sat at the far end of the OTA's NMOS row and drew sp,
+     sn, o1a, o1b, x1p and x1n tracks 220 to 250 um long along the row's channel;
+   - each device's Metal3 stubs ran up to the channel 0.6 um apart, source, gate, drain: the gate
+     stub beside the drain's (cm to ta and tb, 14 fF each) and, in the trim switches, tb beside
+     kp and kn (about 6 fF a bit);
+   - above the main array the tracks went in name order, so sp ran beside sn, kp beside kn and x1p
+     beside x1n for 150 um (12, 13 and 20 fF of p-to-n coupling, which counts twice differentially).
+
+   Fix: the reset switches beside the devices on their nets; the stubs 0.9 um apart or more, gate
+   outermost, the drain's at the far end of the drain bus (each device 0.6 um wider, the block
+   335 x 385 um); above the main array each side's nets together, p meeting n only at ogp and ogn,
+   which phase 2 shorts. Extracted: 2934 fF of wiring; sp 88 to 63 fF, sn 99 to 70, kp 115 to 100,
+   kn 132 to 116, x1p 142 to 131, o1a 78 to 53, fa 62 to 45, cm 90 to 62, vctl 58 to 36; sp to sn
+   6.6 fF, kp to kn 7.3, x1p to x1n 15.8. settle1 (8 idle clocks):
+   10.38 ns at ss_hot, 8.92 ns at ss_cold; the schematic in the same deck 10.01 ns at ss_hot. The
+   step is 0.67 V (schematic 0.69 V, the layout before 0.73 V).
+   Without the summing side's wiring the figure would be 9.67 ns at ss_hot: those nets (kp, kn,
+   ogp, ogn above all) are where a next pass gains most.
