@@ -85,7 +85,7 @@ char: venv
 CROSSED := x_sf,x_fs,x_ff_cold_hv,x_ss_hot_hv,x_tt_lv_cold,x_tt_lv_hot,x_tt_hv_cold,x_tt_hv_hot,x_ss_hot_bcs,x_ff_hot_wcs
 CORES   ?= 3
 
-crossed: venv
+crossed: venv layout
 	signoff sim checks/crossed.toml settle1 settle2 stab biasck comp clk pd --corner $(CROSSED) \
 	    --samples 0 -j $(CORES) --out $(BUILD)/crossed
 

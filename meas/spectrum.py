@@ -25,7 +25,7 @@ def main(argv=None):
     ap.add_argument("--count", type=int, default=1024)
     ap.add_argument("--vdd", type=float, default=1.2)
     ap.add_argument("--tone", type=float, default=10.2734375e6)
-    ap.add_argument("--title", default="LEYRA whole circuit, schematic, tt: -6 dBFS at 10.27 MHz")
+    ap.add_argument("--title", default="LEYRA whole circuit, int1 extracted, tt: -6 dBFS at 10.27 MHz")
     a = ap.parse_args(argv)
     try:
         bits = sndr.sample_waveform(a.file, FS, 0.25e-9, a.vdd / 2, skip=a.skip, count=a.count)
