@@ -5,10 +5,11 @@ radio microcontroller. IHP SG13G2, 1.2 V (1.14 to 1.26 V), -20 to 85 C. Bandpass
 10 MHz IF at a 40 MHz clock, with a start-up calibration of the resonator's notch; lowpass mode at
 the same clock. Output: a 1-bit bitstream, cal_done and the 5-bit trim code in force.
 
-Status: first transistor cut. Every block is a hand-written schematic with estimated wire loads;
-nothing is drawn yet, so no figure below comes from an extracted layout. Figures name the run that
-made them (a sign-off bench at one corner, `signoff sim signoff/leyra.toml BENCH --corner C`,
-2026-12-20) and their source: schematic (ngspice, the kit's models at the corner) or model.
+Status: second cut. Integrator 1 (OTA 1 with its CMFB, every switch, its capacitors and both trim
+arrays) is drawn by layout/int1.py, DRC clean and LVS matched in the kit's decks, and every bench
+but the stability bench simulates its extracted netlist (C only); the other blocks are hand-written
+schematics with estimated wire loads. Figures name the run that made them and their source:
+extracted (int1 extracted, the rest schematic), schematic, or model.
 
 ## Topology
 
@@ -55,35 +56,41 @@ rises about 686 clocks (17.2 us, model) after en. A change to lowpass during a s
 converts in lowpass with the completed code; a change back to bandpass with trim_preset low
 searches again.
 
-## Results (first transistor cut)
+## Results
 
-Schematic figures at tt / ss_cold / ss_hot / ff_hot, each from one sign-off bench at one corner
-(`signoff sim signoff/leyra.toml BENCH --corner C`), runs of 2026-12-20 on the cells as committed
-except where marked.
+From the CI run of 2026-12-20 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
+signoff/leyra.toml), int1 extracted, at tt / ss_cold / ss_hot / ff_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|
-| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 36.47 dB (CI run of 2026-12-20) | | | | >= 26 dB (tt) | whole_typ, schematic + logic |
-| trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, schematic + logic |
-| windows valid (first two) | 2 | 2 | 2 | 2 | | whole |
-| peak integrator swing converting -6 dBFS (x1) | 0.429 V | 0.401 V | 0.410 V | 0.422 V | 0.1 to 0.6 V | whole |
+| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 38.76 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
+| trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
+| peak integrator swing converting -6 dBFS, x1 / x2 | 0.440 / 0.219 V | 0.388 / 0.205 V | 0.391 / 0.203 V | 0.437 / 0.215 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| untrimmed resonance error (model on measured coefficients) | -9.5 kHz | -7.1 kHz | -18.7 kHz | -28.1 kHz | | whole, model |
-| trim code found (model's search) | 16 | 16 | 17 | 16 | | resonance, model |
-| calibrated resonance error | 9.59 kHz | 7.22 kHz | 13.91 kHz | 4.50 kHz | <= 30 kHz | resonance, schematic |
-| the same, 10 mismatch seeds (worst) | 3.79 to 14.62 kHz (worst seed 7) | | | | <= 30 kHz | resonance, schematic |
-| model against transistors, resonance | 0.11 kHz | 0.15 kHz | 0.07 kHz | 0.28 kHz | <= 10 kHz | resonance |
-| settling to 0.1 %, int1, 0.7 V step | 7.56 ns | 8.37 ns | 9.60 ns | 7.95 ns | <= 11 ns (ss) | settle1 |
-| settling to 0.1 %, int2, 0.4 V step | 7.04 ns | 9.14 ns | 9.52 ns | 8.75 ns | <= 11 ns (ss) | settle2 |
-| phase margin int1 / int2, worse phase | 66.2 / 95.7 | 74.3 / 75.4 | 70.9 / 99.8 | 63.2 / 93.0 deg | >= 60 deg | stab |
-| CMFB phase margin int1 / int2 | 62.3 / 77.2 | 62.4 / 83.4 | 65.6 / 80.9 | 63.5 / 74.2 deg | >= 45 deg | stab |
-| start-up, en to currents and common modes settled | 225.5 ns | 300.5 ns | 275.5 ns | 175.5 ns | <= 500 ns | startup |
-| supply current enabled (start-up bench, clock running, cal) | 4.56 mA | 4.15 mA | 4.26 mA | 4.92 mA | | startup |
-| supply power converting | 5.48 mW | | | | <= 6.5 mW (tt) | power |
-| power-down current, clock stopped | | | | 2.05 uA | <= 3 uA (ff_hot) | pd |
-| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.959 | 0.951 | 0.958 | 0.953 | >= 0.5 (own row) | whole_lp |
-| lowpass: peak x1 / x2 | 0.333 / 0.167 V | 0.372 / 0.230 V | 0.359 / 0.213 V | 0.317 / 0.156 V | 0.1 to 0.6 V (own row) | whole_lp |
+| CPU seconds of one whole-circuit clock | 3.22 | 3.29 | 3.12 | 3.46 | | whole |
+| untrimmed resonance error (model on measured coefficients) | -165.4 kHz | -151.4 kHz | -160.5 kHz | -196.4 kHz | | whole, model |
+| trim code found (model's search) | 20 | 20 | 20 | 21 | | resonance, model |
+| calibrated resonance error | 15.10 kHz | 3.24 kHz | 11.56 kHz | 13.38 kHz | <= 30 kHz | resonance, extracted |
+| the same, 10 mismatch seeds | 6.88 to 36.12 kHz (samples 8 and 10 over, pending) | | | | <= 30 kHz | resonance, extracted |
+| model against transistors, resonance | 2.00 kHz | 2.00 kHz | 1.07 kHz | 16.08 kHz (over, pending) | <= 10 kHz | resonance |
+| reset residue at the kick (largest of x1, x2) | 0.0039 FS | 0.0054 FS | 0.0047 FS | 0.0048 FS | <= 0.016 FS (own row) | reset, extracted |
+| the same, 10 mismatch seeds | 0.0013 to 0.0292 FS (2 over, pending) | | | | <= 0.016 FS | reset, extracted |
+| settling to 0.1 %, int1, 0.67 V step | | 8.98 ns | 10.47 ns | | <= 11 ns (ss) | settle1, extracted |
+| settling to 0.1 %, int2, 0.37 V step | | 8.80 ns | 9.36 ns | | <= 11 ns (ss) | settle2, extracted |
+| phase margin int1 / int2, worse phase | 67.6 / 95.5 | 76.2 / 76.2 | 72.4 / 99.6 | 64.2 / 93.3 deg | >= 60 deg | stab, schematic |
+| CMFB phase margin int1 / int2 | 64.2 / 77.5 | 65.0 / 83.5 | 67.6 / 81.1 | 65.0 / 74.5 deg | >= 45 deg | stab, schematic |
+| start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 300.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
+| supply current enabled (start-up bench, clock running, cal) | 4.57 mA | 4.16 mA | 4.27 mA | 4.94 mA | | startup |
+| supply power converting | 5.51 mW | | | | <= 6.5 mW (tt) | power, extracted |
+| power-down current, clock stopped | | | | 2.21 uA | <= 3 uA (ff_hot) | pd, extracted |
+| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.952 | 0.963 | 0.949 | 0.952 | >= 0.5 (own row) | whole_lp, extracted |
+| lowpass: peak x1 / x2 | 0.357 / 0.199 V | 0.309 / 0.205 V | 0.362 / 0.243 V | 0.350 / 0.242 V | 0.1 to 0.6 V (own row) | whole_lp |
+| mode change while enabled: peak after it, clocks to cal_done | 0.423 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
+| int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2934 fF of wiring | | | | | int1 configuration |
+
+The stability bench breaks OTA 1's loop inside int1, so it runs int1's schematic, which since the
+layout carries no wire estimates: its margins do not include the extracted wiring.
 
 Design checks (not locked; LEYRA design checks): worst switch time constant 6.5 % of the
 half-clock at ss_cold; OTA tail margins 0.11 / 0.12 V at ss_cold; input-short isolation 127 dB at
@@ -92,7 +99,7 @@ ss_cold (103 to 110 dB at tt and ff_hot with the first-cut input gate); input br
 Not yet built (listed in the pending list of the sign-off configuration): the full model with
 finite settling, mismatch, comparator offset and kT/C noise, so the bandpass and lowpass SNDR rows
 and the enable-to-cal_done row from the model; the logic's reset test and its OpenROAD flow; the
-layout of integrator 1 and its extraction; the planted faults.
+planted faults of the model and the logic.
 
 ## Integration notes
 

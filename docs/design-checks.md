@@ -189,9 +189,9 @@ rewrite into unit capacitors for the layout, see below).
 | x_fs | 7.60 | 7.17 | 66.9 / 95.4 / 63.7 / 77.2 | 0.88 | 1.99 | 0.136 | 20.5, 165 | 0.24 |
 | x_ff_cold_hv | 5.69 | 6.89 | 62.9 / 92.3 / 60.3 / 73.0 | 0.65 | 1.20 | 0.260 | 21.5, 134 | 0.29 |
 | x_ss_hot_hv | 8.88 | 9.76 | 69.1 / 97.2 / 67.1 / 80.5 | 1.04 | 2.62 | 0.094 | 20.1, 199 | 0.24 |
-| x_tt_lv_cold | no operating point | no operating point | 68.9 / 89.0 / 62.2 / 77.6 | 0.91 | 1.92 | 0.126 | 19.9, 164 | no operating point |
+| x_tt_lv_cold | 7.47 (rerun) | 6.55 (rerun) | 68.9 / 89.0 / 62.2 / 77.6 | 0.91 | 1.92 | 0.126 | 19.9, 164 | no operating point |
 | x_tt_lv_hot | 9.19 | 8.18 | 67.5 / 100.3 / 65.7 / 77.1 | 1.04 | 2.05 | 0.116 | 20.2, 166 | 0.61 |
-| x_tt_hv_cold | no operating point | 6.21 | 66.1 / 86.3 / 62.7 / 77.4 | 0.77 | 1.68 | 0.196 | 20.7, 164 | no operating point |
+| x_tt_hv_cold | 6.77 (rerun) | 6.21; 5.64 (rerun) | 66.1 / 86.3 / 62.7 / 77.4 | 0.77 | 1.68 | 0.196 | 20.7, 164 | no operating point |
 | x_tt_hv_hot | 8.42 | 7.43 | 66.0 / 98.8 / 65.7 / 77.0 | 0.90 | 1.83 | 0.177 | 20.8, 165 | 0.66 |
 | x_ss_hot_bcs | 8.86 | 7.30 | 68.3 / 99.2 / 65.4 / 75.2 | 1.23 | 2.60 | 0.074 | 19.5, 136 | 0.21 |
 | x_ff_hot_wcs | 8.50 | 8.46 | 66.7 / 95.1 / 66.3 / 79.5 | 0.78 | 1.52 | 0.230 | 21.5, 199 | 2.13 |
@@ -203,14 +203,20 @@ x_ff_cold_hv (62.9 and 60.3 deg) and pd at x_ff_hot_wcs (2.13 uA; 2.05 uA at the
 At the locked ss_hot the same tree gave settle1 9.78 ns, settle2 10.12 ns and stab 71.6 / 99.6 /
 67.1 / 80.7 deg (`signoff sim signoff/leyra.toml stab settle1 settle2 --corner tt,ss_hot`).
 
-Not measured (a miss, not a pass): settle1 at both tt -20 C crossings, settle2 at x_tt_lv_cold and
-pd at both tt -20 C crossings stop at "Transient op failed, timestep too small" (trouble with node
-vcm). This is not the integrators failing at tt -20 C: the whole core runs there (reset bench, added
-to checks/crossed.toml for this case, `signoff sim checks/crossed.toml reset --corner
-x_tt_lv_cold,x_tt_hv_cold --samples 0`: ring 0.401 FS, residue 0.0011 / 0.0008 FS), and with the committed int1, int2, ota1, ota2 and trim plus the D1 output switch the
-same decks find their operating point at tt -20 C (pd 0.116 uA, settle1 6.60 ns; the committed
-cells alone 0.094 uA). The failure came with the working tree's int1/trim/ota1 rewrite; it is to be
-rerun once that rewrite settles.
+Rerun on the final cells with int1 extracted from its final layout (the configuration lists int1 with
+its layout, as the whole IP's does) and the settle decks as committed (11 idle clocks, the summer as
+load), marked "rerun" in the table:
+
+    signoff sim checks/crossed.toml settle1 settle2 pd --corner x_tt_lv_cold,x_tt_hv_cold --samples 0 -j 2 --out build/crossed_cold
+
+settle1 7.47 / 6.77 ns and settle2 6.55 / 5.64 ns at x_tt_lv_cold / x_tt_hv_cold (pass). pd at both
+tt -20 C crossings still stops at "Transient op failed, timestep too small" and prints no figure: a
+miss, listed in signoff/pending (crossed_pd_tt_cold). The whole core does run at tt -20 C (reset
+bench, `signoff sim checks/crossed.toml reset --corner x_tt_lv_cold,x_tt_hv_cold --samples 0`: ring
+0.401 FS, residue 0.0011 / 0.0008 FS, on the schematic of that time), and the pd deck found its
+operating point there on the cells before int1's unit-capacitor rewrite (0.116 uA); the cause in
+the pd deck's start (clock stopped, every switched node floating) is not found yet. The other
+crossed figures above were not rerun on the extracted int1.
 
 ## int2's leak and its late step (leak2, every locked corner)
 

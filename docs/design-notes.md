@@ -274,6 +274,22 @@ each block.
     (schematic): cal_done rose at clock 37, dropped 2 clocks after the change and rose again
     after 4; peak after the change x1 0.376 V, x2 0.199 V.
 
+17. **settle1's figure on the extracted int1 held the output common mode's start-up** (12.95 ns at
+    ss_cold with the first layout and three idle clocks, 10.10 ns with eleven). Cause: the step came
+    three clocks after the operating point, before the CMFB's reference caps had brought the output
+    common mode in, and the extracted CMFB nodes made that slower. In the loop the integrators have
+    clocked for at least 34 clocks before the first conversion step. Fix: settle1 and settle2 put
+    their steps after 11 idle clocks (clock 11 and on). The same decks also took the ffsum cell in
+    place of the 0.1 / 0.2 pF stand-ins, so that the summer loads x1, x2 and every clock net as in
+    the core (the clkgen edges, and so the DAC's drive time, follow that load; Whole circuit and
+    benches 14). On the final layout (extracted int1, `signoff sim signoff/leyra.toml settle1
+    settle2 --corner ss_cold,ss_hot`): settle1 8.98 / 10.47 ns, settle2 8.80 / 9.36 ns.
+18. **settle2 at ss_cold took 17.0 ns on the first layout's extracted int1** (the same deck with the
+    schematic int1: 9.87 ns). Not traced: the fourth layout (Layout 8) gives 8.80 ns in the same
+    deck. int2 settles in phase 1 against int1's x1 through Cc, so a slow or ringing x1 in phase 1
+    shows here first; the stability bench cannot see it, because it breaks OTA 1's loop inside int1
+    and so runs int1 from its schematic (without the wiring that extraction adds).
+
 ## Layout (int1)
 
 1. **LVS refused the schematic**: "the schematic holds ideal elements" (XOTA/XCMap and 45 more).
@@ -338,3 +354,13 @@ each block.
    step is 0.67 V (schematic 0.69 V, the layout before 0.73 V).
    Without the summing side's wiring the figure would be 9.67 ns at ss_hot: those nets (kp, kn,
    ogp, ogn above all) are where a next pass gains most.
+9. **The model misplaces g at code 21 on the extracted array** (resonance bench, CI run of
+   2026-12-20, int1 extracted): model_agreement 16.08 kHz at ff_hot (row 10 kHz), and 14.5 and
+   14.7 kHz at tt mismatch samples 8 and 10, whose calibrated error is then 36.1 and 35.9 kHz (row
+   30 kHz); every case at code 20 agrees within 1.1 to 2.3 kHz. Cause (suspected, not yet
+   measured bit by bit): the model takes g(code) from rings at codes 0, 16 and 31, with bits 3 to 0
+   sharing (g_c31 - g_c16) / 15 a code, and the extracted bits are not binary to each other (at tt
+   the MSB's 16 units give 0.0111 of g a unit, bits 3 to 0 together 0.0120 a unit: each bit's
+   bottom-plate node, switch and strap carry their own wiring, larger in proportion for the small
+   bits). Open: rings at codes 1, 2, 4 and 8 as well, so that the model takes each bit's measured
+   weight; or the small bits' bottom-plate wiring drawn in proportion to their units.
