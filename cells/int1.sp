@@ -23,11 +23,11 @@
 * Switch types from the node voltage (sizing table, ss_cold, ohm um): the inner nodes and summing nodes sit at
 * 0.3 V, NMOS L 0.13 (2.3 k); outer plates near 0.6 V, NMOS L 0.5 (16 k at 0.6 V; L 0.13: 239 k) with a PMOS
 * L 0.13 where the node swings over 0.65 V (25 k at 0.65 V, 8.7 k at 0.75 V). Every control meets an inverter or
-* a NOR of this cell first. Parasitics: 10 % of each cmim on its bottom plate (cparasitic), wire loads estimated.
+* a NOR of this cell first. No parasitic estimates: int1 is drawn, and its benches simulate the extraction.
 * controls: each meets a gate of this cell first
 XIR1n rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit inverter
 XIR1p rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 1's reset (its input and stage-1 shorts)
+XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 1's reset (its input, stage-1 and output shorts)
 XIR2p rstx rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIM1n bpb mode_bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bpb: Cg0's bottom plates to vss in lowpass
 XIM1p bpb mode_bp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,5 +93,4 @@ XCLn jp ogn cap_cmim w=2.26u l=2.26u  ; 8.0 fF, CL
 XCX xb sp cap_cmim w=12.86u l=12.86u  ; 250.1 fF, Cx: 0.5 pF a side to the differential signal; top plate on the switched node xb
 XCXd sn sn cap_cmim w=12.86u l=12.86u  ; dummy of Cx, both plates on sn: its bottom plate gives sn the parasitic that Cx gives sp (with it on one side only, x1 drifted 1.3 mV in phase 1 as the summing nodes' CM rose 15 mV: settle2, ss_hot)
 XSX xb p1 sn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; phase 1 only; xb follows sp in phase 2, so Cx holds no charge of the transfer
-* wire loads (estimates)
 .ends int1

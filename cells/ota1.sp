@@ -21,7 +21,7 @@
 * and the outputs: the integrating caps and the Miller caps keep no differential charge, whatever the
 * output stages' mismatch (design notes 7, 8 and 13).
 * p1/p2 and complements: the CMFB's switches. Sizes from the char tables (gm/ID, current density at the
-* corner, L for gain); junction areas by the kit's formulas for the finger count; wire loads estimated.
+* corner, L for gain); junction areas by the kit's formulas for the finger count; no wire estimates (drawn).
 * Switches near mid-rail are NMOS with L = 0.5 um (16 kohm um at 0.6 V, ss_cold, against 239 kohm um at
 * L = 0.13 um: its lower threshold), plus a PMOS where the node swings above 0.65 V.
 * Sized for integrator 1: phase 2 (beta 0.22, 0.6 pF) sets the speed, phase 1 (beta 0.5 with Cx, Cc of
@@ -82,5 +82,4 @@ XSCd vctl p1b vctl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XRI inp rst inn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; inputs shorted: 285 ohm at vcmi (0.3 V), ss_cold
 XRS o1a rst o1b vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stage-1 outputs shorted: o1 sits at 0.52-0.6 V, so L 0.5: 2.4 kohm at ss_cold
 XRO outp rst outn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; outputs shorted (LEYRA design review, D1): Ci then keeps no differential charge; 250 ohm at 0.6 V, ss_cold
-* wire loads (estimates)
 .ends ota1
