@@ -33,7 +33,7 @@ class MeasureError(ValueError):
     pass
 
 
-def read(path):
+def read(path, columns=COLUMNS):
     try:
         with open(path) as f:
             names = f.readline().split()
@@ -42,8 +42,8 @@ def read(path):
         raise MeasureError(f"cannot read {path}: {e}") from e
     except ValueError as e:
         raise MeasureError(f"{path}: unparsed row ({e})") from e
-    if names != COLUMNS or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: columns {names}, {COLUMNS} expected")
+    if names != columns or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: columns {names}, {columns} expected")
     return {n: data[:, i] for i, n in enumerate(names)}
 
 

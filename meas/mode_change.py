@@ -4,27 +4,16 @@ import sys
 
 import numpy as np
 
+import follow
+from follow import MeasureError  # noqa: F401
+
 T_CLK = 25e-9
 PHI1 = 0.55e-9
 COLUMNS = ["time", "bs", "cal_done", "x1", "x2"]
 
 
-class MeasureError(ValueError):
-    pass
-
-
 def read(path):
-    try:
-        with open(path) as f:
-            names = f.readline().split()
-            data = np.loadtxt(f, ndmin=2)
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    except ValueError as e:
-        raise MeasureError(f"{path}: unparsed row ({e})") from e
-    if names != COLUMNS or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: columns {names}, {COLUMNS} expected")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    return follow.read(path, COLUMNS)
 
 
 def measure(rec, vdd, change, margin=4, min_peak=0.1):
