@@ -13,7 +13,9 @@
 #   make model   prints the model's scaled coefficients and a nominal search
 #   make char    the sizing tables (char/tables), from ngspice sweeps
 #   make crossed each block's shortest bench at the crossed corners (checks/crossed.toml), into build/crossed
-#   make layout  integrator 1 drawn: build/layout/int1.gds (layout/int1.py)
+#   make layout  integrator 1 drawn: build/layout/int1.gds (layout/int1.py) and its extracted
+#                netlist with fingers merged, build/layout/int1_pex.spice (layout/pexmerge.py)
+#   make gds     the GDS alone (a planted layout fault builds this: extraction refuses a mismatch)
 #   make layout-png  its plot, docs/img/int1_layout.png
 
 VENV    := $(CURDIR)/.venv
@@ -24,7 +26,7 @@ BUILD   := $(CURDIR)/build
 RTL_SRC := rtl/leyra_cal_top.v rtl/leyra_cal.sv
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl logic lint unit test signoff whole model char crossed clean-rtl layout layout-png
+.PHONY: all venv rtl logic lint unit test signoff whole model char crossed clean-rtl gds layout layout-png
 
 all: rtl layout
 
@@ -89,10 +91,16 @@ crossed: venv layout
 	signoff sim checks/crossed.toml settle1 settle2 stab biasck comp clk pd --corner $(CROSSED) \
 	    --samples 0 -j $(CORES) --out $(BUILD)/crossed
 
-layout: venv
+# Magic's extraction (signoff extract) with each device's fingers merged: the netlist every bench
+# simulates (extracted = in the signoff configurations)
+layout: gds
+	signoff extract layout/extract.toml int1
+	$(PY) layout/pexmerge.py $(BUILD)/extracted/int1.spice $(BUILD)/layout/int1_pex.spice
+
+gds: venv
 	$(PY) layout/int1.py $(BUILD)/layout/int1.gds
 
-layout-png: layout
+layout-png: gds
 	$(PY) layout/plot.py $(BUILD)/layout/int1.gds docs/img/int1_layout.png
 
 clean-rtl:

@@ -6,7 +6,7 @@ LEYRA whole circuit with a mode change while converting (design review R9)
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
-.option method=trap reltol=1e-3 trtol=20 xtrtol=20
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
 .param tone_amp=0.125 tone_hz=10.2734375e6
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/cosim.inc

@@ -2,12 +2,13 @@ LEYRA power-down current (row powerdown_current, ff_hot)
 * The core is enabled for 200 ns with the clock stopped (alive: it must draw more than 0.5 mA),
 * then en falls and the clock stays stopped; the vdd current is averaged over the last 500 ns of
 * 3 us, once the on-chip decoupling has settled. Logic outputs are bench sources at the levels that
-* the logic holds in OFF (cal 1, rst 1, kick 0, trim 16).
+* the logic holds in OFF (cal 1, rst 1, kick 0, trim 16). The supply ramps up over 20 ns: with vdd
+* on at t = 0 the operating point failed at tt, -20 C (LEYRA design checks, crossed corners).
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
 .option method=gear reltol=1e-4
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 20n {vdd})
 vrp vrps 0 0.85
 rrp vrps vrefp 10
 vrn vrns 0 0.35

@@ -9,7 +9,7 @@ LEYRA supply power while converting (row power, tt)
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
-.option method=trap reltol=1e-3 trtol=20 xtrtol=20
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
 .param tone_amp=0.125 tone_hz=10.2734375e6
 .include $ROOT/benches/pins.inc
 ven ens 0 {vdd}

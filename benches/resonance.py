@@ -2,7 +2,7 @@
 """LEYRA resonance bench (rows resonance, resonance_mismatch, model_agreement; command bench).
 
 1. Coefficients from charge-transfer transients of the transistor core at this corner and sample
-   (loop-open rings at trim codes 0, 16, 31; benches/rings.py, meas/coef.py).
+   (loop-open rings at trim code 0 and at each bit alone; benches/rings.py, meas/coef.py).
 2. The model's search on them, started from the reset's residue read at the rings' kick clocks
    (model/leyra_model.py), gives the trim code, the model's resonance at
    that code, and the model's resonance at code 16 before trim (printed as
@@ -30,7 +30,7 @@ from model.leyra_model import F_IF, FS, Coefficients, resonance_hz, search  # no
 MIN_RING = 0.05     # full-scale units: the ring must still be this large at its last sample
 
 
-def kick_clock_state(folder, codes=(0, 16, 31)):
+def kick_clock_state(folder, codes=rings.CODES):
     """x1, x2 at the kick clocks of the coefficient rings (what the reset left), averaged."""
     _, kicks, _ = rings.ring_schedule(codes)
     rec = sr.read_table(os.path.join(folder, "ring.txt"))
@@ -47,12 +47,14 @@ def main():
     print(f"residue_x1_fs = {r1:+.5f}")
     print(f"residue_x2_fs = {r2:+.5f}")
     mean = lambda key: float(np.mean([v[key] for v in co.values()]))
-    cf = Coefficients(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=co[0]["g"], g_c16=co[16]["g"],
-                      g_c31=co[31]["g"], c_bp=mean("c"), leak1=mean("leak1"), leak2=mean("leak2"))
+    g = {k: v["g"] for k, v in co.items()}
+    cf = Coefficients(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=g[0], g_bits=Coefficients.bits_from_codes(g),
+                      c_bp=mean("c"), leak1=mean("leak1"), leak2=mean("leak2"))
     for key in ("a_dac", "c", "leak1", "leak2"):
         print(f"coef_{key} = {mean(key):.6f}")
-    for k in (0, 16, 31):
-        print(f"coef_g_c{k} = {co[k]['g']:.6f}")
+    for k in rings.CODES:
+        print(f"coef_g_c{k} = {g[k]:.6f}")
+    print(f"model_g_c31 = {cf.g_of_code(31):.6f}")
     r = search(cf, reset_state=(r1, r2))
     if r.failed:
         raise sr.BenchError("the model's search failed on these coefficients")

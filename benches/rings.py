@@ -26,7 +26,7 @@ RING = 8                # samples read after each kick (three unknowns an integr
 # control (trtol 20, also for the XSPICE bridges and the co-simulated logic: xtrtol, without which
 # ngspice drops trtol to 1) and reltol 1e-3 keep a whole-core clock near a few seconds; the design
 # notes record the check of these settings against gear with reltol 1e-4 on the same rings.
-OPTIONS = "method=trap reltol=1e-3 trtol=20 xtrtol=20"
+OPTIONS = "method=trap reltol=1e-3 trtol=20 xtrtol=20 klu"
 TMAX = "1n"   # the print step (0.1 ns) would otherwise cap the step (LEYRA design notes, Whole circuit and benches, 12)
 CAP_PROBE = "@c.xcore.xint2.xcip.c1[capacitance]"  # int2: int1 comes extracted, its devices renamed
 
@@ -70,7 +70,10 @@ def ring_schedule(codes, reset_first=RESET_FIRST, reset_next=RESET_NEXT, ring=RI
     return fields, kicks, n
 
 
-def measure_coefficients(folder, header, netlist, codes=(0, 16, 31), options=OPTIONS, tmax=TMAX):
+CODES = (0, 1, 2, 4, 8, 16)   # code 0 and each trim bit alone: the model takes each bit's weight
+
+
+def measure_coefficients(folder, header, netlist, codes=CODES, options=OPTIONS, tmax=TMAX):
     fields, kicks, last = ring_schedule(codes)
     fields["OPTIONS"] = options
     fields["TMAX"] = tmax

@@ -83,7 +83,7 @@ xw_p2b p2b 0 cparasitic c=30f
 xw_p2d p2d 0 cparasitic c=30f
 xw_p2db p2db 0 cparasitic c=30f
 bp1h p1h 0 v = v(p1) - 0.5 * v(vdd)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 * the summing nodes and the CMFB control nodes float in DC (caps only): a 1 Tohm shunt on every node
 * makes the operating point solvable, and the summing nodes start at vcmi, vctl mid-range
 .option rshunt=1e12

@@ -8,7 +8,7 @@ LEYRA start-up from power-down (row startup)
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
-.option method=trap reltol=1e-3 trtol=20 xtrtol=20
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
 .param tone_amp=0 tone_hz=10e6
 .include $ROOT/benches/pins.inc
 ven ens 0 pwl(0 0 100n 0 100.1n {vdd})

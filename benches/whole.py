@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """LEYRA whole-circuit bench (rows whole_decisions, whole_overload; command bench, every corner).
 
-1. Coefficients: the transistor core, loop open, is reset and kicked at trim codes 0, 16 and 31
+1. Coefficients: the transistor core, loop open, is reset and kicked at trim codes 0, 8 and 16
    (benches/ring.sp); the first samples of each ring give a_dac, c, g and the two leaks
    (meas/coef.py). These are charge-transfer transients at this corner, on the same netlist (and
    with mismatch, the same draws) as the whole run.
@@ -33,8 +33,10 @@ import coef as coefm  # noqa: E402
 import rings  # noqa: E402
 import spicerun as sr  # noqa: E402
 import whole_check as wc  # noqa: E402
-from model.leyra_model import expected_decisions  # noqa: E402
+from model.leyra_model import Coefficients, expected_decisions  # noqa: E402
 from rings import CAP_PROBE, edge, pwl  # noqa: E402
+
+CODES = (0, 8, 16)
 
 TONE_HZ = 10.2734375e6  # bin 263 of 1024: near the band centre, off it
 TONE_AMP = 0.125        # V a side: -6 dBFS is 0.25 V differential peak
@@ -100,14 +102,16 @@ echo "whole_done = 1"
 def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     folder, vdd = sr.env("SIGNOFF_DIR"), float(sr.env("SIGNOFF_VDD"))
-    co, cfigs = rings.measure_coefficients(folder, header, netlist)
+    co, cfigs = rings.measure_coefficients(folder, header, netlist, codes=CODES)
     g = {k: v["g"] for k, v in co.items()}
+    # bits 2..0 as binary parts of bit 3: the two windows compared use codes 16 and 8 or 24 only
+    g.update({1 << b: g[0] + (g[8] - g[0]) / 2 ** (3 - b) for b in range(3)})
     mean = lambda key: float(np.mean([v[key] for v in co.values()]))
-    model = expected_decisions(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=g[0], g_c16=g[16], g_c31=g[31],
+    model = expected_decisions(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=g[0], g_bits=Coefficients.bits_from_codes(g),
                                c_bp=mean("c"), leak1=mean("leak1"), leak2=mean("leak2"), offset=0.0)
     for key in ("a_dac", "c", "leak1", "leak2"):
         print(f"coef_{key} = {mean(key):.6f}")
-    for k in (0, 16, 31):
+    for k in CODES:
         print(f"coef_g_c{k} = {g[k]:.6f}")
     print(f"model_untrimmed_error_khz = {model['untrimmed_error_hz'] / 1e3:.2f}")
     mw = model["windows"]

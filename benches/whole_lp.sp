@@ -10,7 +10,7 @@ LEYRA whole circuit in lowpass mode (project rows lowpass_follow, lowpass_swing)
 .include $ROOT/cells/leyra_core.sp
 * trapezoidal integration, loose truncation-error control (xtrtol for the bridges and the co-simulated
 * logic): the settings of the whole-core runs, checked against gear with reltol 1e-4 (design notes)
-.option method=trap reltol=1e-3 trtol=20 xtrtol=20
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
 .param tone_amp=0.125 tone_hz=500e3
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/cosim.inc

@@ -7,7 +7,7 @@
 * Use in int1: tK are int1's buffered complements of the code bits (each code bit meets an inverter of int1
 * first; both instances share them), and a is the other side's outer node, so a unit switched in subtracts
 * from g: g = (Cg0 + CL - units of the bits at 0) / Ci1, which rises with the code by 5.15 fF / Ci1 = 0.0103
-* a code, t4 the MSB (integrator 1's header has the measured g at codes 0, 16 and 31).
+* a code, t4 the MSB (the resonance bench measures each bit's weight on the extracted layout).
 * bit 0: 1 unit(s)
 XC0_0 a k0 cap_cmim w=1.8u l=1.8u  ; 5.1 fF, unit
 XS0 k0 t0 b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5 um: 4560 ohm at 0.3 V ss_cold, 23 ps with 5 fF

@@ -418,7 +418,10 @@ def channel_top(row, base):
     if row["name"] == "caps_main":
         order = [n for n in CAP_ORDER if n in nets] + sorted(nets - set(CAP_ORDER))
     else:
-        order = interleave(nets)
+        # trim bottom plates on the lowest tracks: their stubs then run beside og's for a few tracks, not
+        # half the channel (3.5 fF of og to each bit's plate, a fixed part of every bit's weight)
+        trim = sorted(n for n in nets if n.startswith("XTR"))
+        order = trim + interleave(nets - set(trim))
     row["tracks"], end = spaced(order, base + 1.0, TP)
     row["ylo"] = min(s[1] for s in row["stubs"]) - 2.5
     row["yhi"] = end

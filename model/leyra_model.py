@@ -7,7 +7,7 @@ Calibration and control). Signals are in full-scale units (1 = 0.5 V differentia
     x1[n+1] = (1 - e1) x1[n] + a (u[n] - v[n]) - g x2[n]     int1, delaying (phi1 samples, phi2 moves)
     x2[n]   = (1 - e2) x2[n-1] + c x1[n]                     int2, non-delaying (phi1)
     v[n]    = sign(ku u[n] + k1 x1[n] + k2 x2[n] + k1 offset)  strobed at the end of phi1
-    g       = g(code): binary trim array, g_c0 at code 0, g_c16 at 16, g_c31 at 31
+    g       = g(code) = g_c0 + sum of the weights of the code's set bits (each measured)
 
 FIR noise transfer when a k1 = 1 and a k2 c = 1 - g c:  NTF = 1 - (2 - g c) z^-1 + z^-2.
 Notch, leak-free form: cos(2 pi f0 / fs) = 1 - g c / (2 (1 - e)); exact: the pole angle of the
@@ -70,8 +70,7 @@ class Coefficients:
     a: float = 0.4                     # Cs1 / Ci1 = Cdac / Ci1
     a_dac: float = 0.4                 # kick: one DAC charge into int1, full-scale units
     g_c0: float = G_C0_NOM             # Cg / Ci1 at code 0
-    g_c16: float = G_C0_NOM + 16 * G_LSB_NOM
-    g_c31: float = G_C0_NOM + 31 * G_LSB_NOM
+    g_bits: tuple = tuple(G_LSB_NOM * 2 ** b for b in range(5))   # weight of bits 0..4
     c_bp: float = 1.0                  # Cc / Ci2, bandpass
     c_lp: float = 0.5                  # Cc / Ci2, lowpass (part of Cc off)
     g_lp: float = optimal_lowpass_gc() / 0.5   # small lowpass g, optimised zero for c_lp
@@ -81,15 +80,17 @@ class Coefficients:
     ku: float = 1.0                    # summer weight of u
 
     def __post_init__(self):
+        if not isinstance(self.g_bits, tuple) or len(self.g_bits) != 5:
+            raise ValueError("g_bits takes the five trim bits' weights, bit 0 first")
         for f in fields(self):
-            x = getattr(self, f.name)
-            if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
-                raise ValueError(f"coefficient {f.name} = {x!r} is not a finite number")
-        for name in ("a", "a_dac", "g_c0", "g_c16", "g_c31", "c_bp", "c_lp", "ku"):
+            for x in (getattr(self, f.name) if f.name == "g_bits" else (getattr(self, f.name),)):
+                if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
+                    raise ValueError(f"coefficient {f.name} = {x!r} is not a finite number")
+        for name in ("a", "a_dac", "g_c0", "c_bp", "c_lp", "ku"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"coefficient {name} must be positive")
-        if not self.g_c0 < self.g_c16 < self.g_c31:
-            raise ValueError("trim array: g must rise with the code (g_c0 < g_c16 < g_c31)")
+        if min(self.g_bits) <= 0:
+            raise ValueError("trim array: every bit must add to g")
         # A leak from finite gain is positive; a measured one may come out slightly negative (a ring
         # that grows by up to about a per mille a clock: int2 gave -0.0013 at ss_hot), so small
         # negative leaks are taken as measured and anything past -1 % is refused as garbled.
@@ -99,11 +100,14 @@ class Coefficients:
 
     # -- trim array --
     def g_of_code(self, code: int) -> float:
-        """Binary array: bit 4 weighs g_c16 - g_c0, bits 3..0 share (g_c31 - g_c16) / 15 per LSB."""
         if not (isinstance(code, (int, np.integer)) and 0 <= code <= CODE_MAX):
             raise ValueError(f"trim code {code!r} outside 0..31")
-        lsb = (self.g_c31 - self.g_c16) / 15.0
-        return self.g_c0 + (code >> 4) * (self.g_c16 - self.g_c0) + (code & 15) * lsb
+        return self.g_c0 + sum(w for b, w in enumerate(self.g_bits) if (code >> b) & 1)
+
+    @staticmethod
+    def bits_from_codes(g: dict) -> tuple:
+        """Bit weights from g measured at code 0 and at each one-bit code (1, 2, 4, 8, 16)."""
+        return tuple(g[1 << b] - g[0] for b in range(5))
 
     def loop(self, mode_bp: bool, code: int):
         """(g, c) in force for a mode and code."""
@@ -160,10 +164,10 @@ def with_untrimmed_error(df_hz: float, base: Optional[Coefficients] = None) -> C
         raise ValueError("untrimmed error must be finite")
 
     def err(s):
-        return f0_exact(base.g_c16 * s, base.c_bp, base.leak1, base.leak2) - F_IF - df_hz
+        return f0_exact(base.g_of_code(CODE_MID) * s, base.c_bp, base.leak1, base.leak2) - F_IF - df_hz
 
     s = brentq(err, 0.5, 1.5, xtol=1e-14)
-    return replace(base, g_c0=base.g_c0 * s, g_c16=base.g_c16 * s, g_c31=base.g_c31 * s)
+    return replace(base, g_c0=base.g_c0 * s, g_bits=tuple(w * s for w in base.g_bits))
 
 
 def leak_from_gain(gain_db: float, c_sum_over_ci: float) -> float:
@@ -520,13 +524,13 @@ def search(coef: Coefficients, T: int = T_DEFAULT, kick_sign: int = +1, reset_re
     raise RuntimeError("search neither completed nor failed")
 
 
-def expected_decisions(a, a_dac, g_c0, g_c16, g_c31, c_bp, leak1, leak2, offset, T: int = T_DEFAULT) -> dict:
+def expected_decisions(a, a_dac, g_c0, g_bits, c_bp, leak1, leak2, offset, T: int = T_DEFAULT) -> dict:
     """The model's decisions for measured coefficient figures, for the whole-circuit bench.
     offset: comparator offset referred to x1 in full-scale units (volts at the comparator input
     divided by the cal-mode summer gain on x1, over 0.5 V). Returns the final code, the edge after
     which cal_done rises, and per window: step, decision edge, code before and after, m02, m13,
     sign changes, validity, decision (-1 down, 0 hold, +1 up) and the sign sequence."""
-    coef = Coefficients(a=a, a_dac=a_dac, g_c0=g_c0, g_c16=g_c16, g_c31=g_c31, c_bp=c_bp,
+    coef = Coefficients(a=a, a_dac=a_dac, g_c0=g_c0, g_bits=tuple(g_bits), c_bp=c_bp,
                         leak1=leak1, leak2=leak2, offset=offset)
     r = search(coef, T=T)
     return dict(final_code=r.final_code, cal_done_edge=r.cal_done_edge, failed=r.failed,
@@ -546,7 +550,7 @@ def _main():
               f"  ku = {s['ku']:.3f}  k1 = {s['k1']:.4f}  k2 = {s['k2']:+.4f}")
         num, den = ntf(cf, bp)
         print(f"            NTF num {np.array2string(num, precision=5)}  den {np.array2string(den, precision=5)}")
-    print(f"  trim: g = {cf.g_c0:.4f} .. {cf.g_c31:.4f}, resonance at code 0 / 16 / 31 ="
+    print(f"  trim: g = {cf.g_c0:.4f} .. {cf.g_of_code(31):.4f}, resonance at code 0 / 16 / 31 ="
           f" {resonance_hz(cf, 0)/1e6:.4f} / {resonance_hz(cf, 16)/1e6:.4f} / {resonance_hz(cf, 31)/1e6:.4f} MHz")
     for df in (-300e3, 0.0, 300e3):
         c2 = with_untrimmed_error(df, replace(cf, leak1=leak_from_gain(70, 2.8), leak2=leak_from_gain(70, 1.0)))

@@ -16,7 +16,7 @@ from model.leyra_model import (CODE_MID, EXPECTED_SIGNS, F_IF, FS, CalLogic, Coe
                                scaled_coefficients, search, window_length, with_untrimmed_error)
 
 # g = 2.000 exactly at code 16, LSB 0.0103: the plan's start point
-EXACT = Coefficients(g_c0=2.0 - 16 * 0.0103, g_c16=2.0, g_c31=2.0 + 15 * 0.0103)
+EXACT = Coefficients(g_c0=2.0 - 16 * 0.0103, g_bits=tuple(0.0103 * 2 ** b for b in range(5)))
 LEAKY = replace(Coefficients(), leak1=leak_from_gain(70, 2.8), leak2=leak_from_gain(70, 1.0))
 
 
@@ -89,6 +89,15 @@ class TestNotch(unittest.TestCase):
         self.assertAlmostEqual(cf.g_of_code(31), 1.84 + 31 * 0.0103)
         lsb_hz = resonance_hz(cf, 17) - resonance_hz(cf, 16)
         self.assertAlmostEqual(lsb_hz / 1e3, 32.8, delta=0.5)
+
+    def test_trim_bits_as_measured(self):
+        g = {0: 1.77, 1: 1.7813, 2: 1.7922, 4: 1.8146, 8: 1.8588, 16: 1.9478}
+        cf = Coefficients(g_c0=g[0], g_bits=Coefficients.bits_from_codes(g))
+        self.assertAlmostEqual(cf.g_of_code(21), 1.77 + 0.1778 + 0.0446 + 0.0113, places=9)
+        self.assertAlmostEqual(cf.g_of_code(10), 1.77 + 0.0888 + 0.0222, places=9)
+        self.assertAlmostEqual(cf.g_of_code(16), g[16], places=12)
+        with self.assertRaises(KeyError):
+            Coefficients.bits_from_codes({0: 1.77, 1: 1.78, 2: 1.79, 4: 1.81, 16: 1.95})
 
     def test_untrimmed_error(self):
         for df in (-300e3, 250e3):
@@ -208,7 +217,7 @@ class TestSearch(unittest.TestCase):
 
     def test_expected_decisions_api(self):
         cf = with_untrimmed_error(+300e3, LEAKY)
-        d = expected_decisions(a=cf.a, a_dac=cf.a_dac, g_c0=cf.g_c0, g_c16=cf.g_c16, g_c31=cf.g_c31,
+        d = expected_decisions(a=cf.a, a_dac=cf.a_dac, g_c0=cf.g_c0, g_bits=cf.g_bits,
                                c_bp=cf.c_bp, leak1=cf.leak1, leak2=cf.leak2, offset=0.0)
         self.assertEqual([w["decision"] for w in d["windows"][:2]], [-1, 0])
         self.assertEqual(d["windows"][0]["signs"][:4], [1, -1, -1, 1])
@@ -232,14 +241,18 @@ class TestGarbledInput(unittest.TestCase):
 
     def test_missing_coefficient_raises(self):
         with self.assertRaises(TypeError):
-            expected_decisions(a=0.4, a_dac=0.4, g_c0=1.84, g_c16=2.0, g_c31=2.16, c_bp=1.0, leak1=0, leak2=0)
+            expected_decisions(a=0.4, a_dac=0.4, g_c0=1.84, g_bits=(0.01, 0.02, 0.04, 0.08, 0.16), c_bp=1.0, leak1=0, leak2=0)
         with self.assertRaises(ValueError):
-            expected_decisions(a=0.4, a_dac=0.4, g_c0=1.84, g_c16=2.0, g_c31=2.16, c_bp=1.0, leak1=0,
+            expected_decisions(a=0.4, a_dac=0.4, g_c0=1.84, g_bits=(0.01, 0.02, 0.04, 0.08, 0.16), c_bp=1.0, leak1=0,
                                leak2=0, offset=None)
 
     def test_bad_values_raise(self):
         with self.assertRaises(ValueError):
-            Coefficients(g_c16=1.5)                              # not rising with the code
+            Coefficients(g_bits=(0.01, 0.02, -0.04, 0.08, 0.16))  # a bit that lowers g
+        with self.assertRaises(ValueError):
+            Coefficients(g_bits=(0.01, 0.02, 0.04, 0.08))         # four bits
+        with self.assertRaises(ValueError):
+            Coefficients(g_bits=(0.01, 0.02, float("nan"), 0.08, 0.16))
         with self.assertRaises(ValueError):
             Coefficients(leak2=-0.02)                            # a ring growing 2 % a clock: garbled
         self.assertEqual(Coefficients(leak2=-0.0009).leak2, -0.0009)   # as measured at ss_cold

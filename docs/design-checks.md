@@ -189,9 +189,9 @@ rewrite into unit capacitors for the layout, see below).
 | x_fs | 7.60 | 7.17 | 66.9 / 95.4 / 63.7 / 77.2 | 0.88 | 1.99 | 0.136 | 20.5, 165 | 0.24 |
 | x_ff_cold_hv | 5.69 | 6.89 | 62.9 / 92.3 / 60.3 / 73.0 | 0.65 | 1.20 | 0.260 | 21.5, 134 | 0.29 |
 | x_ss_hot_hv | 8.88 | 9.76 | 69.1 / 97.2 / 67.1 / 80.5 | 1.04 | 2.62 | 0.094 | 20.1, 199 | 0.24 |
-| x_tt_lv_cold | 7.47 (rerun) | 6.55 (rerun) | 68.9 / 89.0 / 62.2 / 77.6 | 0.91 | 1.92 | 0.126 | 19.9, 164 | no operating point |
+| x_tt_lv_cold | 7.47 (rerun) | 6.55 (rerun) | 68.9 / 89.0 / 62.2 / 77.6 | 0.91 | 1.92 | 0.126 | 19.9, 164 | no operating point; 0.170 (supply ramp) |
 | x_tt_lv_hot | 9.19 | 8.18 | 67.5 / 100.3 / 65.7 / 77.1 | 1.04 | 2.05 | 0.116 | 20.2, 166 | 0.61 |
-| x_tt_hv_cold | 6.77 (rerun) | 6.21; 5.64 (rerun) | 66.1 / 86.3 / 62.7 / 77.4 | 0.77 | 1.68 | 0.196 | 20.7, 164 | no operating point |
+| x_tt_hv_cold | 6.77 (rerun) | 6.21; 5.64 (rerun) | 66.1 / 86.3 / 62.7 / 77.4 | 0.77 | 1.68 | 0.196 | 20.7, 164 | no operating point; 0.205 (supply ramp) |
 | x_tt_hv_hot | 8.42 | 7.43 | 66.0 / 98.8 / 65.7 / 77.0 | 0.90 | 1.83 | 0.177 | 20.8, 165 | 0.66 |
 | x_ss_hot_bcs | 8.86 | 7.30 | 68.3 / 99.2 / 65.4 / 75.2 | 1.23 | 2.60 | 0.074 | 19.5, 136 | 0.21 |
 | x_ff_hot_wcs | 8.50 | 8.46 | 66.7 / 95.1 / 66.3 / 79.5 | 0.78 | 1.52 | 0.230 | 21.5, 199 | 2.13 |
@@ -215,8 +215,20 @@ miss, listed in signoff/pending (crossed_pd_tt_cold). The whole core does run at
 bench, `signoff sim checks/crossed.toml reset --corner x_tt_lv_cold,x_tt_hv_cold --samples 0`: ring
 0.401 FS, residue 0.0011 / 0.0008 FS, on the schematic of that time), and the pd deck found its
 operating point there on the cells before int1's unit-capacitor rewrite (0.116 uA); the cause in
-the pd deck's start (clock stopped, every switched node floating) is not found yet. The other
-crossed figures above were not rerun on the extracted int1.
+the pd deck's start (clock stopped, every switched node floating) was not found in that run.
+
+Fix (pd deck): the supply ramps from 0 to vdd over the first 20 ns, a power-up, in place of vdd on
+at t = 0. With every node at 0 V at the start, the operating point is trivial. Tried on copies of
+the failing deck at x_tt_lv_cold: `.tran ... uic` also ran (0.222 uA against 0.170 uA with the
+ramp, the decoupling not fully settled at 3 us in either); the ramp is the one taken. Rerun with
+int1 extracted (fingers merged; the layout before the trim plates moved to the lowest tracks):
+
+    signoff sim checks/crossed.toml pd --corner x_tt_lv_cold,x_tt_hv_cold --samples 0 -j 2 --out build/wpd
+    signoff sim signoff/leyra.toml pd --corner ff_hot --samples 0 --out build/wpd2
+
+pd 0.170 / 0.205 uA at x_tt_lv_cold / x_tt_hv_cold (enabled 3.55 / 4.07 mA), and 2.05 uA at the
+locked ff_hot (2.21 uA in the CI run before the ramp): every crossing now has a pd figure, all
+within the 3 uA row. The other crossed figures above were not rerun on the extracted int1.
 
 ## int2's leak and its late step (leak2, every locked corner)
 

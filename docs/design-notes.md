@@ -290,6 +290,46 @@ each block.
     shows here first; the stability bench cannot see it, because it breaks OTA 1's loop inside int1
     and so runs int1 from its schematic (without the wiring that extraction adds).
 
+19. **A whole-core clock took 3.3 to 3.6 s of CPU once int1 came extracted** (CI run of
+    2026-12-20: whole_typ 3920 s for 1104 clocks, 125,510 time points, 4.3 iterations a point, 85 %
+    of it device evaluation; CI 67 minutes, whole_typ its critical path). Causes: Magic writes every
+    gate finger as a transistor, so int1 came as 290 PSP devices against 104 in its schematic (the
+    core 614 against 428); and the sparse solver's factorisation took 14 % of the run. Fixes:
+    - layout/pexmerge.py merges the fingers of each device (same gate, bulk, model and length, the
+      two channel nets in either order) into one with the summed width, ng the count and the
+      summed junctions on each net, as an extractor's merge does, and counts parallel MIM units
+      with m; `make layout` runs it on Magic's netlist (`signoff extract`) and the configurations
+      sign off on it (`extracted =`): LVS match and the same 2934 fF of wiring;
+    - KLU in every whole-core deck and in settle1 and settle2 (factorisation 15.3 to 5.2 s on the
+      rings below);
+    - trtol 50 in whole_typ alone.
+
+    Measured on the coefficient rings (codes 0, 16, 31, 43 clocks, tt) and on 100 clocks of the
+    whole_typ deck, each against the tight reference (gear, reltol 1e-4, 0.1 ns) on the merged
+    netlist; CPU with 6 or 7 runs side by side on 8 cores:
+
+    | setting | rings: a_dac, c, g, worst | leaks | rings CPU | whole_typ, 100 clocks: decisions over clocks 40 to 98 | CPU |
+    |---|---|---|---|---|---|
+    | reference | | | 1,077 ns in about 15 min | cal_done at clock 37 | 1997 s |
+    | Magic's netlist, trap 1e-3, trtol 20, 1 ns (before) | 0.017 % | 3.4e-4 | 217 s (2 side by side) | | |
+    | merged, same settings | 0.029 % | 2.0e-4 | 165 s (2 side by side); 152 s | | |
+    | merged, KLU (now: rings, every whole-core deck) | 0.030 % | 2.0e-4 | 138 s | identical | 252 s |
+    | merged, KLU, trtol 50 (now: whole_typ) | 0.051 % | 1.1e-3 | 85 s | identical | 222 s |
+    | merged, KLU, reltol 2e-3 | 0.065 % | 1.1e-3 | 82 s | | |
+    | merged, reltol 2e-3, trtol 50 | 0.147 % | 2.1e-3 | 85 s | | |
+    | merged, maximum step 2 ns | 0.073 % | 1.5e-3 | 146 s | | |
+    | merged, vntol 1e-5, abstol 1e-10 | 0.032 % | 2.1e-4 | 147 s | | |
+
+    The first row under the reference compares Magic's netlist with the merged one's reference: the
+    merge moves no coefficient by more than 0.03 %. trtol 50 keeps the coefficients within 0.1 %
+    but moves a leak by 1.1e-3, which moves the model's resonance by about 6 kHz (row
+    model_agreement: 10 kHz), so the rings keep trtol 20; whole_typ fits nothing and gives the
+    reference's decisions with it. A whole_typ clock now takes about 2.2 s of CPU with the machine
+    shared (2.5 s at trtol 20), from 3.5: whole_typ about 41 minutes, still over the 30-minute aim.
+    What is left is about 89 time points a clock and 4.8 iterations a point on 428 PSP devices; the
+    settings that cut further (reltol 2e-3, a 2 ns step, trtol 50 in the rings) each move a leak by
+    1e-3 or more.
+
 ## Layout (int1)
 
 1. **LVS refused the schematic**: "the schematic holds ideal elements" (XOTA/XCMap and 45 more).
@@ -362,5 +402,28 @@ each block.
    sharing (g_c31 - g_c16) / 15 a code, and the extracted bits are not binary to each other (at tt
    the MSB's 16 units give 0.0111 of g a unit, bits 3 to 0 together 0.0120 a unit: each bit's
    bottom-plate node, switch and strap carry their own wiring, larger in proportion for the small
-   bits). Open: rings at codes 1, 2, 4 and 8 as well, so that the model takes each bit's measured
-   weight; or the small bits' bottom-plate wiring drawn in proportion to their units.
+   bits). Measured (below): the cause, with a fixed part in every bit's weight.
+10. **Each trim bit's weight carried a fixed 3.5 fF** (resonance bench with rings at codes 0, 1, 2,
+   4, 8 and 16, tt and ff_hot, `signoff sim signoff/leyra.toml resonance --corner tt,ff_hot
+   --samples 0`). At tt the bits weighed 0.01702, 0.02715, 0.04742, 0.08796 and 0.17776 of g: in
+   units of the MSB's sixteenth, 1.53, 2.44, 4.27, 7.92 and 16. Bit 0 was a step of 1.5 LSB, and
+   codes 7 to 8 and 15 to 16 went down (by 0.33 and 0.16 LSB). Superposition held: g at code 31
+   from the bits, 2.12910, against 2.12896 measured by a ring. Cause: each bit's bottom-plate net
+   had 3.47 fF to its top-plate net og (7.8 fF for the MSB's two columns), the same for 1, 2, 4 or
+   8 units. The bottom-plate nets took the last tracks of their row's channel, so each plate's
+   stub ran up beside og's stub for half the channel. Fixes:
+   - the model takes each bit's measured weight (g = g_c0 plus the weights of the code's set bits);
+     the resonance bench rings at codes 0, 1, 2, 4, 8 and 16; the whole bench, which compares only
+     the first two steps (codes 16, then 8 or 24), at 0, 8 and 16;
+   - the bottom-plate nets on the lowest tracks of that channel (layout/int1.py, channel_top):
+     1.82 / 1.58 fF to og for bit 0 (p / n), 4.45 / 3.91 fF for the MSB.
+
+   With the model's fix alone, on the layout before: model_agreement 0.34 / 0.04 kHz at tt / ff_hot
+   (ff_hot at code 21, where it was 16.08 kHz), resonance 14.24 / 14.37 kHz.
+   After both (extracted, tt): 0.01392, 0.02410, 0.04429, 0.08491, 0.17126, that is 1.30, 2.25, 4.14,
+   7.93 and 16 units; every code step is now upward (15 to 16 by 0.38 LSB). Bit 0 is still 0.3 LSB
+   heavy: what is left is each column's own end (the plate and top-plate stubs and pads), which
+   does not scale with the units. model_agreement 0.50 / 0.20 kHz and resonance 1.85 / 4.11 kHz at
+   tt / ff_hot (codes 19 and 20). Same layout: DRC clean, LVS match, 2910 fF of wiring, settle1
+   8.79 / 10.29 ns at ss_cold / ss_hot (`signoff sim signoff/int1.toml settle1 --corner
+   ss_cold,ss_hot`).
