@@ -23,7 +23,7 @@ it is tested and what came out, or why it is still pending. Figures name their r
 | S1 | a dead lowpass mode could ship | whole_lp at every corner, own rows lowpass_follow and lowpass_swing | met at every corner: correlation 0.951 to 0.959 with the right sign, peak swing 0.317 to 0.372 V (whole_lp, schematic + logic) |
 | S2 | a change to lowpass during a search restarted a search that cannot succeed | logic ends the search on a change to lowpass; logic bench cases mode_to_lowpass_during_search and lowpass_to_bandpass_searches | both pass (logic bench) |
 
-## Review of the first landing (D1 to D7)
+## Review of the first landing (D1 to D7) and later findings (D8)
 
 The findings of the LEYRA design review of the first landing, each shown there by simulating the
 landed cells, with their severity: high (a row can pass on a faulty die or a dead circuit), medium
@@ -38,3 +38,4 @@ landed cells, with their severity: high (a row can pass on a faulty die or a dea
 | D5 | int2's leak fitted negative at the slow corners | low | none in the circuit: the cause is a slow tail of int2's transfer past the rings' read point, which the fit reads as growth (Integrators 15) | leak2 design check (int2 alone, ideal x1): positive leak at every corner, 0.00027 to 0.00094 a clock | cause found; the fit keeps its measured value |
 | D6 | the SNDR script took the band's largest bin as the signal | medium | meas/sndr.py takes the applied tone and gives no figure unless the largest in-band bin is within one bin of it | tests/test_meas.py (tone and spur in both orders, tone out of band, garbled input) | passes |
 | D7 | whole.py builds its expected decisions with zero comparator offset | low | none: whole runs the nominal netlist, where the comparator's offset is its systematic one, about 0 by symmetry (the comparator bench's section B reads about 0 without mismatch, as its notes record; not rerun for this row); the mismatch case is the model's, with offsets to 4 % of the kick (logic bench, model tests) | whole at every corner | decisions_matched 2 |
+| D8 | on the extracted int1 the trim bits were not binary: bit 0 weighed 1.53 LSB and codes 7 to 8 and 15 to 16 stepped down, while the model spread bits 3 to 0 evenly; where the search chose code 21 the model was 15 kHz off and the calibrated resonance 36 kHz off (CI run of 2026-12-20) | high | the model takes each bit's measured weight (rings at codes 0, 1, 2, 4, 8, 16); the bottom-plate nets moved to their channel's lowest tracks, which halves the fixed 3.5 fF each bit had to og (design notes, Layout 10) | resonance bench, rows model_agreement and resonance_mismatch | hand runs on the final layout: bits 1.30, 2.25, 4.14, 7.93, 16 LSB, every step upward; model_agreement 0.16 to 2.22 kHz, resonance 1.85 to 5.95 kHz at the four corners and 0.65 to 15.48 kHz over the 10 samples at tt (model_agreement 0.16 to 0.93 kHz there) |
