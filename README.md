@@ -23,46 +23,48 @@ has a lowpass mode at the same clock. Output: a 1-bit bitstream, cal_done and a 
 ## Results
 
 Integrator 1 is drawn (layout/int1.py) and every bench but stab simulates its extracted netlist
-(C only); the other blocks are transistor schematics with estimated wire loads. Source column:
+(C only, Magic's netlist with each device's fingers merged); the other blocks are transistor
+schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
-Python model. Every figure comes from the CI run of 2026-12-20 (`.ci/run` on a clean clone,
+Python model. Every figure comes from the CI run of 2026-12-21 (`.ci/run` on a clean clone,
 `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
 (docs/datasheet.md) has more figures; what is not met or not built is in `signoff/pending`.
 
 | row | limit | figure | corners | bench | source |
 |---|---|---|---|---|---|
-| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 38.76 dB (code 16, trim_preset high: the notch sits about 165 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
+| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 35.22 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
 | whole_decisions: top two trim decisions equal to the model's | 2 | 2 at every corner | all four | whole | extracted + logic vs model |
-| whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.388 to 0.440 V | all four | whole | extracted |
-| resonance: calibrated resonance error | <= 30 kHz | 3.24 to 15.10 kHz | all four | resonance | extracted (code from the model) |
-| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 6.88 to 36.12 kHz: **missed** at samples 8 and 10 (code 21), pending | tt | resonance | extracted |
-| model_agreement: model vs transistor resonance | <= 10 kHz | 1.07 to 16.08 kHz: **missed** at ff_hot (code 21), pending | all four | resonance | model and extracted |
-| settling_int1, 0.1 % | <= 11 ns | 8.98 / 10.47 ns | ss_cold / ss_hot | settle1 | extracted |
-| settling_int1_extracted (int1 configuration) | <= 11 ns | 8.98 / 10.47 ns | ss_cold / ss_hot | settle1 | extracted |
-| settling_int2, 0.1 % | <= 11 ns | 8.80 / 9.36 ns | ss_cold / ss_hot | settle2 | extracted |
+| whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.375 to 0.393 V | all four | whole | extracted |
+| resonance: calibrated resonance error | <= 30 kHz | 1.85 to 5.95 kHz | all four | resonance | extracted (code from the model) |
+| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 0.65 to 15.48 kHz | tt | resonance | extracted |
+| model_agreement: model vs transistor resonance | <= 10 kHz | 0.20 to 2.22 kHz | all four | resonance | model and extracted |
+| settling_int1, 0.1 % | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
+| settling_int1_extracted (int1 configuration) | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
+| settling_int2, 0.1 % | <= 11 ns | 8.88 / 9.28 ns | ss_cold / ss_hot | settle2 | extracted |
 | stability, int1 / int2, worse phase | >= 60 deg | 64.2 deg (int1, ff_hot), 76.2 deg (int2, ss_cold) worst | all four | stab | schematic (the loop break sits inside int1) |
 | cmfb_stability, int1 / int2 | >= 45 deg | 64.2 deg (int1, tt), 74.5 deg (int2, ff_hot) worst | all four | stab | schematic |
 | startup: en to currents and output common modes settled | <= 500 ns | 200.5 to 325.5 ns | all four | startup | extracted |
 | power, converting | <= 6.5 mW | 5.51 mW | tt | power | extracted |
-| powerdown_current, clock stopped | <= 3 uA | 2.21 uA | ff_hot | pd | extracted |
+| powerdown_current, clock stopped | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |
 | logic_bench: cases failing against the model | 0 | 0 of 44 | tt (no corners) | logic | Icarus vs model |
-| int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2934 fF of wiring | | int1 configuration | layout |
-| reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0039 to 0.0054 FS | all four | reset | extracted |
-| reset_residue_mismatch (own row): the same, 10 seeds | <= 0.016 FS | 0.0013 to 0.0292 FS: **missed** at 2 of 10, pending | tt | reset | extracted |
-| lowpass_follow (own row): bitstream follows a 500 kHz -6 dBFS tone | >= 0.5 | 0.949 to 0.963 | all four | whole_lp | extracted + logic |
-| lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.309 to 0.362 V | all four | whole_lp | extracted |
+| int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2910 fF of wiring | | int1 configuration | layout |
+| reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0036 to 0.0081 FS | all four | reset | extracted |
+| reset_residue_mismatch (own row): the same, 10 seeds | <= 0.016 FS | 0.0062 to 0.0230 FS: **missed** at 4 of 10, pending | tt | reset | extracted |
+| lowpass_follow (own row): bitstream follows a 500 kHz -6 dBFS tone | >= 0.5 | 0.945 to 0.958 | all four | whole_lp | extracted + logic |
+| lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.326 to 0.391 V | all four | whole_lp | extracted |
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
-| mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.423 V / 4 clocks | tt | mode_change | extracted + logic |
+| mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
 | cal_time, sndr_bandpass, sndr_lowpass | 40 us, 55 dB, 50 dB | not built (model rows) | | | pending |
 | logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
-measured from the transistors' charge transfers (int1 extracted): -165.4 kHz at tt, -151.4 kHz at
-ss_cold, -160.5 kHz at ss_hot, -196.4 kHz at ff_hot, -157.6 to -169.6 kHz over the 10 mismatch
-seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from about 2.00 to 1.95;
-the search moves the code to 20 or 21.
+measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.6 kHz at
+ss_cold, -118.7 kHz at ss_hot, -144.8 kHz at ff_hot, -147.5 to -109.3 kHz over the 10 mismatch
+seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from about 2.00 to 1.96;
+the search moves the code to 19 or 20. The model takes each trim bit's weight as measured on the
+extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
 
-![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the CI run of 2026-12-20)](docs/img/whole_typ_spectrum.png)
+![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the CI run of 2026-12-21)](docs/img/whole_typ_spectrum.png)
 
 ![Integrator 1 as drawn (layout/int1.py, 335 x 385 um)](docs/img/int1_layout.png)
 
@@ -88,7 +90,7 @@ with numpy, scipy, matplotlib and gdstk (requirements.txt).
 | folder | what |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota1, ota2, trim, int1, int2, ffsum, comp, dac, clkgen, leyra_core |
-| layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds) and its plot |
+| layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds), Magic's extraction of it with each device's fingers merged (layout/pexmerge.py, the netlist the benches simulate) and its plot |
 | rtl/ | the calibration logic (SystemVerilog), its co-simulation wrapper and its self-checking bench |
 | model/ | the loop's difference equations and the calibration search (Python) |
 | benches/ | ngspice decks and command benches, one a row group |
@@ -105,12 +107,16 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (418 PSP MOSFETs, int1 extracted, the logic co-simulated) | 3.12 to 3.46 CPU s (tt 3.22 s) | whole at the four corners, CI run of 2026-12-20 |
-| the same on the schematic before the layout, 1 ns maximum step | 2.04 CPU s (2.4 s in whole_typ) | whole and whole_typ at tt, 2026-12-20 |
-| whole_typ (1104 clocks at tt), the longest bench | about 60 CPU minutes, which set the CI run's length | whole_typ at tt, CI run of 2026-12-20 |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 3927 s for its benches | CI run of 2026-12-20 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 67 min, ending SIGNOFF FAIL on two locked rows that the extraction moved (model_agreement, resonance_mismatch), listed in signoff/pending since; int1's configuration SIGNOFF PASS | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-20 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 2.88 to 3.19 CPU s (tt 2.95 s) with every core busy | whole at the four corners, CI run of 2026-12-21 |
+| the same, the machine less loaded | 2.5 s (trtol 20), 2.2 s (trtol 50, whole_typ's setting) | 100 clocks of the whole_typ deck, 6 to 7 runs side by side, 2026-12-20 |
+| whole_typ (1104 clocks at tt), the longest bench | 3119 s (52 min; 2.8 s a clock) | whole_typ at tt, CI run of 2026-12-21 |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 3124 s for its benches | CI run of 2026-12-21 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 54 min (3259 s; 383 CPU minutes); leyra SIGNOFF OPEN, int1 SIGNOFF PASS | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
 
-The specification aims CI at 30 minutes and the plan at 45; whole_typ alone takes about an hour,
-because the row asks for 1024 clocks on transistors and a clock takes about 3 CPU seconds with int1
-extracted. Its `minutes` (120) is set from the measured time with margin.
+The specification aims CI at 30 minutes and the plan at 45; the CI run takes 54, set by whole_typ,
+because the row asks for 1024 clocks on transistors and a clock takes 2.2 to 2.9 CPU seconds with
+int1 extracted, more with every core busy. Merging the extraction's fingers (290 to 104 PSP devices
+in int1), the KLU solver and trtol 50 in whole_typ cut a clock by a fifth (every core busy) to a
+third (the machine less loaded); the settings that
+would cut more move the fitted leaks (LEYRA design notes, Whole circuit and benches 12 and 19).
+Each bench's `minutes` is set from its measured time with margin (whole_typ: 120).

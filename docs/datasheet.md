@@ -58,36 +58,39 @@ searches again.
 
 ## Results
 
-From the CI run of 2026-12-20 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
-signoff/leyra.toml), int1 extracted, at tt / ss_cold / ss_hot / ff_hot.
+From the CI run of 2026-12-21 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
+signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / ss_cold / ss_hot / ff_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|
-| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 38.76 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
+| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 35.22 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
-| peak integrator swing converting -6 dBFS, x1 / x2 | 0.440 / 0.219 V | 0.388 / 0.205 V | 0.391 / 0.203 V | 0.437 / 0.215 V | 0.1 to 0.6 V | whole |
+| peak integrator swing converting -6 dBFS, x1 / x2 | 0.393 / 0.219 V | 0.376 / 0.212 V | 0.375 / 0.210 V | 0.385 / 0.221 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| CPU seconds of one whole-circuit clock | 3.22 | 3.29 | 3.12 | 3.46 | | whole |
-| untrimmed resonance error (model on measured coefficients) | -165.4 kHz | -151.4 kHz | -160.5 kHz | -196.4 kHz | | whole, model |
-| trim code found (model's search) | 20 | 20 | 20 | 21 | | resonance, model |
-| calibrated resonance error | 15.10 kHz | 3.24 kHz | 11.56 kHz | 13.38 kHz | <= 30 kHz | resonance, extracted |
-| the same, 10 mismatch seeds | 6.88 to 36.12 kHz (samples 8 and 10 over, pending) | | | | <= 30 kHz | resonance, extracted |
-| model against transistors, resonance | 2.00 kHz | 2.00 kHz | 1.07 kHz | 16.08 kHz (over, pending) | <= 10 kHz | resonance |
-| reset residue at the kick (largest of x1, x2) | 0.0039 FS | 0.0054 FS | 0.0047 FS | 0.0048 FS | <= 0.016 FS (own row) | reset, extracted |
-| the same, 10 mismatch seeds | 0.0013 to 0.0292 FS (2 over, pending) | | | | <= 0.016 FS | reset, extracted |
-| settling to 0.1 %, int1, 0.67 V step | | 8.98 ns | 10.47 ns | | <= 11 ns (ss) | settle1, extracted |
-| settling to 0.1 %, int2, 0.37 V step | | 8.80 ns | 9.36 ns | | <= 11 ns (ss) | settle2, extracted |
+| CPU seconds of one whole-circuit clock (every core busy) | 2.95 | 3.05 | 2.88 | 3.19 | | whole |
+| untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.6 kHz | -118.7 kHz | -144.8 kHz | | resonance, model |
+| trim code found (model's search) | 19 | 19 | 19 | 20 | | resonance, model |
+| calibrated resonance error | 1.85 kHz | 5.95 kHz | 2.48 kHz | 4.11 kHz | <= 30 kHz | resonance, extracted |
+| the same, 10 mismatch seeds (codes 19 and 20) | 0.65 to 15.48 kHz | | | | <= 30 kHz | resonance, extracted |
+| model against transistors, resonance | 0.50 kHz | 2.22 kHz | 0.58 kHz | 0.20 kHz | <= 10 kHz | resonance |
+| reset residue at the kick (largest of x1, x2) | 0.0036 FS | 0.0081 FS | 0.0048 FS | 0.0049 FS | <= 0.016 FS (own row) | reset, extracted |
+| the same, 10 mismatch seeds | 0.0062 to 0.0230 FS (4 over, pending) | | | | <= 0.016 FS | reset, extracted |
+| settling to 0.1 %, int1, 0.67 V step | | 8.79 ns | 10.29 ns | | <= 11 ns (ss) | settle1, extracted |
+| settling to 0.1 %, int2 | | 8.88 ns | 9.28 ns | | <= 11 ns (ss) | settle2, extracted |
 | phase margin int1 / int2, worse phase | 67.6 / 95.5 | 76.2 / 76.2 | 72.4 / 99.6 | 64.2 / 93.3 deg | >= 60 deg | stab, schematic |
 | CMFB phase margin int1 / int2 | 64.2 / 77.5 | 65.0 / 83.5 | 67.6 / 81.1 | 65.0 / 74.5 deg | >= 45 deg | stab, schematic |
-| start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 300.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
-| supply current enabled (start-up bench, clock running, cal) | 4.57 mA | 4.16 mA | 4.27 mA | 4.94 mA | | startup |
+| start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 275.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
+| supply current enabled (start-up bench, clock running, cal) | 4.56 mA | 4.15 mA | 4.27 mA | 4.93 mA | | startup |
 | supply power converting | 5.51 mW | | | | <= 6.5 mW (tt) | power, extracted |
-| power-down current, clock stopped | | | | 2.21 uA | <= 3 uA (ff_hot) | pd, extracted |
-| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.952 | 0.963 | 0.949 | 0.952 | >= 0.5 (own row) | whole_lp, extracted |
-| lowpass: peak x1 / x2 | 0.357 / 0.199 V | 0.309 / 0.205 V | 0.362 / 0.243 V | 0.350 / 0.242 V | 0.1 to 0.6 V (own row) | whole_lp |
-| mode change while enabled: peak after it, clocks to cal_done | 0.423 V, 4 | | | | own rows | mode_change, extracted |
+| power-down current, clock stopped | | | | 2.05 uA | <= 3 uA (ff_hot) | pd, extracted |
+| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.945 | 0.950 | 0.955 | 0.958 | >= 0.5 (own row) | whole_lp, extracted |
+| lowpass: peak x1 / x2 | 0.391 / 0.269 V | 0.326 / 0.193 V | 0.365 / 0.204 V | 0.326 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
+| mode change while enabled: peak after it, clocks to cal_done | 0.421 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
-| int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2934 fF of wiring | | | | | int1 configuration |
+| int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
+
+Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
+7.96 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
 
 The stability bench breaks OTA 1's loop inside int1, so it runs int1's schematic, which since the
 layout carries no wire estimates: its margins do not include the extracted wiring.

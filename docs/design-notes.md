@@ -324,8 +324,10 @@ each block.
     merge moves no coefficient by more than 0.03 %. trtol 50 keeps the coefficients within 0.1 %
     but moves a leak by 1.1e-3, which moves the model's resonance by about 6 kHz (row
     model_agreement: 10 kHz), so the rings keep trtol 20; whole_typ fits nothing and gives the
-    reference's decisions with it. A whole_typ clock now takes about 2.2 s of CPU with the machine
-    shared (2.5 s at trtol 20), from 3.5: whole_typ about 41 minutes, still over the 30-minute aim.
+    reference's decisions with it. A whole_typ clock now takes about 2.2 s of CPU with 6 or 7 runs
+    side by side (2.5 s at trtol 20). In the CI run of 2026-12-21, with every core busy for its
+    first 45 minutes, it took 2.8 s (3.55 s before): whole_typ 3119 s, the CI run 54 minutes, still
+    over the plan's 45 and the specification's 30.
     What is left is about 89 time points a clock and 4.8 iterations a point on 428 PSP devices; the
     settings that cut further (reltol 2e-3, a 2 ns step, trtol 50 in the rings) each move a leak by
     1e-3 or more.
@@ -420,8 +422,8 @@ each block.
 
    With the model's fix alone, on the layout before: model_agreement 0.34 / 0.04 kHz at tt / ff_hot
    (ff_hot at code 21, where it was 16.08 kHz), resonance 14.24 / 14.37 kHz.
-   After both (extracted, tt): 0.01392, 0.02410, 0.04429, 0.08491, 0.17126, that is 1.30, 2.25, 4.14,
-   7.93 and 16 units; every code step is now upward (15 to 16 by 0.38 LSB). Bit 0 is still 0.3 LSB
+   After both (extracted, tt): 0.01348, 0.02371, 0.04405, 0.08473, 0.17038, that is 1.27, 2.23, 4.14,
+   7.96 and 16 units; every code step is now upward (15 to 16 by 0.41 LSB). Bit 0 is still 0.3 LSB
    heavy: what is left is each column's own end (the plate and top-plate stubs and pads), which
    does not scale with the units. model_agreement 0.50 / 0.20 kHz and resonance 1.85 / 4.11 kHz at
    tt / ff_hot (codes 19 and 20). Same layout: DRC clean, LVS match, 2910 fF of wiring, settle1
