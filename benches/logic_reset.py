@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Reset bench of the calibration logic (row logic_reset; command bench, no corners).
+
+Builds rtl/tb_leyra_reset.sv with rtl/leyra_cal.sv in Icarus and runs it with en, mode and
+trim_preset in each of their eight states, every input driven from power-up and rst_n low for the
+first three clocks. Every output bit is read once a clock from the first clock edge on. Prints one
+line a case with the output bits that were ever unknown, then
+
+    unknown_outputs = N     output bits (of 13) unknown at some clock in some case
+
+A missing tool or file, a build error, a crash, a time-out, a missing or garbled output line is an
+error (exit 2), never a count.
+"""
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "leyra_cal.sv", ROOT / "rtl" / "tb_leyra_reset.sv"]
+OUTPUTS = ["trim4", "trim3", "trim2", "trim1", "trim0", "cal_done", "cal", "rst", "kick", "mode_bp",
+           "win_end", "win_ok", "v_seen"]
+CLOCKS = 80
+TIMEOUT_S = 120
+LINE = re.compile(r"^out (\d+) ([01xz]{5}) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz])$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def unknown_bits(text: str, clocks: int = CLOCKS) -> set:
+    """Names of the output bits unknown on some line of one case's output; the lines must be
+    0 .. clocks-1 in order and the output must end in 'done'."""
+    lines = [x for x in text.splitlines() if x.startswith("out")]
+    if not re.search(r"^done$", text, re.M):
+        raise BenchError("the bench did not finish")
+    if len(lines) != clocks:
+        raise BenchError(f"{len(lines)} output lines, {clocks} expected")
+    bad = set()
+    for i, line in enumerate(lines):
+        m = LINE.match(line.strip())
+        if m is None or int(m.group(1)) != i:
+            raise BenchError(f"unreadable output line {line!r}")
+        bits = m.group(2) + "".join(m.group(k) for k in range(3, 11))
+        bad |= {name for name, b in zip(OUTPUTS, bits) if b in "xz"}
+    return bad
+
+
+def build(out_dir: Path) -> Path:
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    for f in RTL:
+        if not f.exists():
+            raise BenchError(f"missing {f}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    vvp = out_dir / "tb_leyra_reset.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_leyra_reset"] + [str(f) for f in RTL]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError("iverilog timed out")
+    if p.returncode != 0 or not vvp.exists():
+        raise BenchError(f"iverilog failed:\n{p.stdout}{p.stderr}")
+    return vvp
+
+
+def run_case(vvp: Path, en: int, mode: int, tp: int) -> set:
+    try:
+        p = subprocess.run(["vvp", "-n", str(vvp), f"+en={en}", f"+mode={mode}", f"+tp={tp}"],
+                           capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError("vvp timed out")
+    if p.returncode != 0:
+        raise BenchError(f"vvp exited {p.returncode}:\n{p.stdout}{p.stderr}")
+    return unknown_bits(p.stdout)
+
+
+def main() -> int:
+    out_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
+    try:
+        vvp = build(out_dir)
+        bad = set()
+        for en, mode, tp in itertools.product((0, 1), repeat=3):
+            b = run_case(vvp, en, mode, tp)
+            bad |= b
+            names = ", ".join(n for n in OUTPUTS if n in b) or "none"
+            print(f"case en={en} mode={mode} trim_preset={tp}: unknown {names}")
+        print(f"unknown_outputs = {len(bad)}")
+    except (BenchError, OSError) as e:
+        print(f"logic_reset: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

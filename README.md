@@ -55,7 +55,8 @@ Python model. Every figure comes from the CI run of 2026-12-21 (`.ci/run` on a c
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
 | mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
 | cal_time, sndr_bandpass, sndr_lowpass | 40 us, 55 dB, 50 dB | not built (model rows) | | | pending |
-| logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
+| logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL (hand run, `signoff sim signoff/leyra.toml logic_reset`; not yet in a CI run) |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
 measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.6 kHz at

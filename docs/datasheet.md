@@ -87,6 +87,7 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | lowpass: peak x1 / x2 | 0.391 / 0.269 V | 0.326 / 0.193 V | 0.365 / 0.204 V | 0.326 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
 | mode change while enabled: peak after it, clocks to cal_done | 0.421 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
+| logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus; hand run, not yet in a CI run) |
 | int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
@@ -101,8 +102,8 @@ ss_cold (103 to 110 dB at tt and ff_hot with the first-cut input gate); input br
 
 Not yet built (listed in the pending list of the sign-off configuration): the full model with
 finite settling, mismatch, comparator offset and kT/C noise, so the bandpass and lowpass SNDR rows
-and the enable-to-cal_done row from the model; the logic's reset test and its OpenROAD flow; the
-planted faults of the model and the logic.
+and the enable-to-cal_done row from the model; the logic's OpenROAD flow; the planted fault of the
+model.
 
 ## Integration notes
 
