@@ -56,7 +56,7 @@ Python model. Every figure comes from the CI run of 2026-12-21 (`.ci/run` on a c
 | mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
 | cal_time, sndr_bandpass, sndr_lowpass | 40 us, 55 dB, 50 dB | not built (model rows) | | | pending |
 | logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL (hand run, `signoff sim signoff/leyra.toml logic_reset`; not yet in a CI run) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | pending |
+| flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics (hand run, `signoff sim signoff/leyra.toml flow`; not yet in a CI run) |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
 measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.6 kHz at
@@ -83,8 +83,9 @@ The project needs `signoff` (on PATH), the project's sign-off tool: it runs the 
 locked corners and holds each figure to the locked limits. Only its last line `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in
 `signoff/pending`. Other tools: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Verilator and
-Icarus Verilog, KLayout, Magic and Netgen (used by `signoff` for DRC, LVS and extraction), Python 3
-with numpy, scipy, matplotlib and gdstk (requirements.txt).
+Icarus Verilog, KLayout, Magic and Netgen (used by `signoff` for DRC, LVS and extraction),
+OpenROAD and Yosys with OpenROAD-flow-scripts in $FLOW_HOME (its stock ihp-sg13g2 platform, for the
+logic's flow bench), Python 3 with numpy, scipy, matplotlib and gdstk (requirements.txt).
 
 ## Layout of the repository
 
@@ -92,7 +93,8 @@ with numpy, scipy, matplotlib and gdstk (requirements.txt).
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota1, ota2, trim, int1, int2, ffsum, comp, dac, clkgen, leyra_core |
 | layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds), Magic's extraction of it with each device's fingers merged (layout/pexmerge.py, the netlist the benches simulate) and its plot |
-| rtl/ | the calibration logic (SystemVerilog), its co-simulation wrapper and its self-checking bench |
+| rtl/ | the calibration logic (SystemVerilog), its co-simulation wrapper, its self-checking bench and its reset bench |
+| flow/ | the logic's OpenROAD flow settings (ORFS design configuration, constraints) and its timing script |
 | model/ | the loop's difference equations and the calibration search (Python) |
 | benches/ | ngspice decks and command benches, one a row group |
 | meas/ | measurement scripts (SNDR, resonance fit, coefficients, start-up, lowpass follow) |

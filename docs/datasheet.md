@@ -88,6 +88,7 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | mode change while enabled: peak after it, clocks to cal_done | 0.421 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
 | logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus; hand run, not yet in a CI run) |
+| logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD; hand run, not yet in a CI run) |
 | int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
@@ -102,8 +103,7 @@ ss_cold (103 to 110 dB at tt and ff_hot with the first-cut input gate); input br
 
 Not yet built (listed in the pending list of the sign-off configuration): the full model with
 finite settling, mismatch, comparator offset and kT/C noise, so the bandpass and lowpass SNDR rows
-and the enable-to-cal_done row from the model; the logic's OpenROAD flow; the planted fault of the
-model.
+and the enable-to-cal_done row from the model; the planted fault of the model.
 
 ## Integration notes
 
