@@ -11,9 +11,8 @@ LEYRA whole circuit converting at the typical corner (row whole_typ_sndr)
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
 * trapezoidal integration, loose truncation-error control (xtrtol for the bridges and the co-simulated
-* logic); trtol 50 here only, where no coefficient is fitted: the same decisions as gear with reltol
-* 1e-4 over the 100 clocks compared (design notes)
-.option method=trap reltol=1e-3 trtol=50 xtrtol=50 klu
+* logic): the settings of the whole-core runs, checked against gear with reltol 1e-4 (design notes)
+.option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
 .param tone_amp=0.125 tone_hz=10.2734375e6
 .include $ROOT/benches/pins.inc
 .include $ROOT/benches/cosim.inc

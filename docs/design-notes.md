@@ -301,8 +301,7 @@ each block.
       with m; `make layout` runs it on Magic's netlist (`signoff extract`) and the configurations
       sign off on it (`extracted =`): LVS match and the same 2934 fF of wiring;
     - KLU in every whole-core deck and in settle1 and settle2 (factorisation 15.3 to 5.2 s on the
-      rings below);
-    - trtol 50 in whole_typ alone.
+      rings below).
 
     Measured on the coefficient rings (codes 0, 16, 31, 43 clocks, tt) and on 100 clocks of the
     whole_typ deck, each against the tight reference (gear, reltol 1e-4, 0.1 ns) on the merged
@@ -314,7 +313,7 @@ each block.
     | Magic's netlist, trap 1e-3, trtol 20, 1 ns (before) | 0.017 % | 3.4e-4 | 217 s (2 side by side) | | |
     | merged, same settings | 0.029 % | 2.0e-4 | 165 s (2 side by side); 152 s | | |
     | merged, KLU (now: rings, every whole-core deck) | 0.030 % | 2.0e-4 | 138 s | identical | 252 s |
-    | merged, KLU, trtol 50 (now: whole_typ) | 0.051 % | 1.1e-3 | 85 s | identical | 222 s |
+    | merged, KLU, trtol 50 (taken for whole_typ, then refused: below) | 0.051 % | 1.1e-3 | 85 s | identical | 222 s |
     | merged, KLU, reltol 2e-3 | 0.065 % | 1.1e-3 | 82 s | | |
     | merged, reltol 2e-3, trtol 50 | 0.147 % | 2.1e-3 | 85 s | | |
     | merged, maximum step 2 ns | 0.073 % | 1.5e-3 | 146 s | | |
@@ -323,14 +322,17 @@ each block.
     The first row under the reference compares Magic's netlist with the merged one's reference: the
     merge moves no coefficient by more than 0.03 %. trtol 50 keeps the coefficients within 0.1 %
     but moves a leak by 1.1e-3, which moves the model's resonance by about 6 kHz (row
-    model_agreement: 10 kHz), so the rings keep trtol 20; whole_typ fits nothing and gives the
-    reference's decisions with it. A whole_typ clock now takes about 2.2 s of CPU with 6 or 7 runs
-    side by side (2.5 s at trtol 20). In the CI run of 2026-12-21, with every core busy for its
-    first 45 minutes, it took 2.8 s (3.55 s before): whole_typ 3119 s, the CI run 54 minutes, still
-    over the plan's 45 and the specification's 30.
-    What is left is about 89 time points a clock and 4.8 iterations a point on 428 PSP devices; the
-    settings that cut further (reltol 2e-3, a 2 ns step, trtol 50 in the rings) each move a leak by
-    1e-3 or more.
+    model_agreement: 10 kHz), so the rings keep trtol 20. whole_typ fits nothing and gave the
+    reference's decisions over those 100 clocks at trtol 50, so it took trtol 50 for the CI run of
+    2026-12-21: 35.22 dB, 3119 s (2.8 s a clock with every core busy for the run's first 45
+    minutes; 3.55 s before), the CI run 54 minutes. The whole record at trtol 20 on the same netlist
+    (run alone afterwards) gave 37.83 dB: the two bitstreams part from clock 204 (300 of 1104
+    clocks differ), and 2.6 dB is outside the 1 dB the check allows. whole_typ went back to trtol 20
+    (about 2.5 s a clock less loaded). With it whole_typ and the CI run stay over the plan's 45
+    minutes and the specification's 30.
+    What is left is about 115 time points a clock and 4.2 iterations a point on 428 PSP devices; the
+    settings that cut further (reltol 2e-3, a 2 ns step, trtol 50) each move a leak by 1e-3 or more
+    or the SNDR by more than 1 dB.
 
 ## Layout (int1)
 
