@@ -22,8 +22,8 @@ differ by T or more. CalLogic below is the logic's register-transfer mirror; Loo
 
 What was run: tests/test_model.py (all pass but one listed miss: the search's worst residual over
 -450..+450 kHz untrimmed with a 4% comparator offset is 19.57 kHz, against the plan's 19 kHz), and
-the logic bench (benches/logic.py), which holds the RTL to CalLogic clock by clock. Not run: the
-model against transistor coefficients (the whole-circuit and resonance benches supply them).
+the logic bench (benches/logic.py), which holds the RTL to CalLogic clock by clock. On transistor
+coefficients the model runs inside the whole-circuit and resonance benches (row model_agreement).
 `python -m model.leyra_model` prints the scaled coefficients, three searches and the worst residual.
 """
 

@@ -26,13 +26,13 @@ Integrator 1 is drawn (layout/int1.py) and every bench but stab simulates its ex
 (C only, Magic's netlist with each device's fingers merged); the other blocks are transistor
 schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
-Python model. Every figure comes from the CI run of 2026-12-21 (`.ci/run` on a clean clone,
+Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` on a clean clone,
 `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
 (docs/datasheet.md) has more figures; what is not met or not built is in `signoff/pending`.
 
 | row | limit | figure | corners | bench | source |
 |---|---|---|---|---|---|
-| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 35.22 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
+| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 37.83 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
 | whole_decisions: top two trim decisions equal to the model's | 2 | 2 at every corner | all four | whole | extracted + logic vs model |
 | whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.375 to 0.393 V | all four | whole | extracted |
 | resonance: calibrated resonance error | <= 30 kHz | 1.85 to 5.95 kHz | all four | resonance | extracted (code from the model) |
@@ -55,8 +55,8 @@ Python model. Every figure comes from the CI run of 2026-12-21 (`.ci/run` on a c
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
 | mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
 | cal_time, sndr_bandpass, sndr_lowpass | 40 us, 55 dB, 50 dB | not built (model rows) | | | pending |
-| logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL (hand run, `signoff sim signoff/leyra.toml logic_reset`; not yet in a CI run) |
-| flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics (hand run, `signoff sim signoff/leyra.toml flow`; not yet in a CI run) |
+| logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL |
+| flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
 measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.6 kHz at
@@ -65,7 +65,7 @@ seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from a
 the search moves the code to 19 or 20. The model takes each trim bit's weight as measured on the
 extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
 
-![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the CI run of 2026-12-21)](docs/img/whole_typ_spectrum.png)
+![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the last CI run of 2026-12-21)](docs/img/whole_typ_spectrum.png)
 
 ![Integrator 1 as drawn (layout/int1.py, 335 x 385 um)](docs/img/int1_layout.png)
 
@@ -110,16 +110,16 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 2.88 to 3.19 CPU s (tt 2.95 s) with every core busy | whole at the four corners, CI run of 2026-12-21 |
-| the same, the machine less loaded | 2.5 s (trtol 20), 2.2 s (trtol 50, whole_typ's setting) | 100 clocks of the whole_typ deck, 6 to 7 runs side by side, 2026-12-20 |
-| whole_typ (1104 clocks at tt), the longest bench | 3119 s (52 min; 2.8 s a clock) | whole_typ at tt, CI run of 2026-12-21 |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 3124 s for its benches | CI run of 2026-12-21 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 54 min (3259 s; 383 CPU minutes); leyra SIGNOFF OPEN, int1 SIGNOFF PASS | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 2.53 to 2.82 CPU s (tt 2.53 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
+| the same, the machine less loaded | 2.5 s | 100 clocks of the whole_typ deck, 6 to 7 runs side by side, 2026-12-20 |
+| whole_typ (1104 clocks at tt), the longest bench | 2578 s (43 min; 2.3 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 2728 s for its benches | last CI run of 2026-12-21 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 47 min (2829 s; 319 CPU minutes); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the run before, with whole_typ at trtol 50: 54 min) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
 
-The specification aims CI at 30 minutes and the plan at 45; the CI run takes 54, set by whole_typ,
-because the row asks for 1024 clocks on transistors and a clock takes 2.2 to 2.9 CPU seconds with
-int1 extracted, more with every core busy. Merging the extraction's fingers (290 to 104 PSP devices
-in int1), the KLU solver and trtol 50 in whole_typ cut a clock by a fifth (every core busy) to a
-third (the machine less loaded); the settings that
-would cut more move the fitted leaks (LEYRA design notes, Whole circuit and benches 12 and 19).
+The specification aims CI at 30 minutes and the plan at 45; the CI run takes 47, set by whole_typ,
+because the row asks for 1024 clocks on transistors and a clock takes about 2.3 to 2.9 CPU seconds
+with int1 extracted, more with every core busy. Merging the extraction's fingers (290 to 104 PSP devices
+in int1) and the KLU solver cut a clock by about a fifth; the settings that would cut more move the
+fitted leaks or, in whole_typ, the SNDR by more than 1 dB (LEYRA design notes, Whole circuit and
+benches 12 and 19).
 Each bench's `minutes` is set from its measured time with margin (whole_typ: 120).

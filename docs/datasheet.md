@@ -58,16 +58,16 @@ searches again.
 
 ## Results
 
-From the CI run of 2026-12-21 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
+From the last CI run of 2026-12-21 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
 signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / ss_cold / ss_hot / ff_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|
-| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 35.22 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
+| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 37.83 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
 | peak integrator swing converting -6 dBFS, x1 / x2 | 0.393 / 0.219 V | 0.376 / 0.212 V | 0.375 / 0.210 V | 0.385 / 0.221 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| CPU seconds of one whole-circuit clock (every core busy) | 2.95 | 3.05 | 2.88 | 3.19 | | whole |
+| CPU seconds of one whole-circuit clock (every core busy) | 2.53 | 2.56 | 2.54 | 2.82 | | whole |
 | untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.6 kHz | -118.7 kHz | -144.8 kHz | | resonance, model |
 | trim code found (model's search) | 19 | 19 | 19 | 20 | | resonance, model |
 | calibrated resonance error | 1.85 kHz | 5.95 kHz | 2.48 kHz | 4.11 kHz | <= 30 kHz | resonance, extracted |
@@ -87,8 +87,8 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | lowpass: peak x1 / x2 | 0.391 / 0.269 V | 0.326 / 0.193 V | 0.365 / 0.204 V | 0.326 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
 | mode change while enabled: peak after it, clocks to cal_done | 0.421 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
-| logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus; hand run, not yet in a CI run) |
-| logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD; hand run, not yet in a CI run) |
+| logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus) |
+| logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD) |
 | int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,

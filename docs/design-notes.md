@@ -328,8 +328,8 @@ each block.
     minutes; 3.55 s before), the CI run 54 minutes. The whole record at trtol 20 on the same netlist
     (run alone afterwards) gave 37.83 dB: the two bitstreams part from clock 204 (300 of 1104
     clocks differ), and 2.6 dB is outside the 1 dB the check allows. whole_typ went back to trtol 20
-    (about 2.5 s a clock less loaded). With it whole_typ and the CI run stay over the plan's 45
-    minutes and the specification's 30.
+    (about 2.5 s a clock less loaded). The last CI run of 2026-12-21, with it: whole_typ 37.83 dB in
+    2578 s (2.3 s a clock), the CI run 47 minutes, over the plan's 45 and the specification's 30.
     What is left is about 115 time points a clock and 4.2 iterations a point on 428 PSP devices; the
     settings that cut further (reltol 2e-3, a 2 ns step, trtol 50) each move a leak by 1e-3 or more
     or the SNDR by more than 1 dB.

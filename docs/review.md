@@ -16,7 +16,7 @@ it is tested and what came out, or why it is still pending. Figures name their r
 | R8 | one 0.6 V common mode leaves no headroom at ss_cold | design checks at ss_cold: every switch's Ron over its range, the OTAs' tail and pair margins; vcmi 0.30 V | tail margin over VDSAT 0.109 V (OTA 1) and 0.119 V (OTA 2) at ss_cold, no device out of saturation at +-0.5 V of ring (headroom check); worst switch time constant 6.5 % of the half-clock (CMFB reference to vcm, ron check, ss_cold); LEYRA design checks |
 | R9 | mode changes while enabled | logic bench mode-change cases (S2 replaces the restart clause); mode_change bench on transistors (rows mode_change_swing, mode_change_recal, tt): trim_preset high, lowpass from a cold start, bandpass from clock 60 | logic bench passes; mode_change at tt, int1 extracted (CI run of 2026-12-20): cal_done dropped 2 clocks after the change and rose again 4 clocks after it, peak swing after it 0.423 V |
 | R10 | noise budget missed referral factors | Ci2 = Cc = 1 pF, Miller caps 0.5 pF (OTA 1) in the cells; model noise from .noise | not built: the model's noise (labelled an estimate) comes with the full model (pending) |
-| R11 | CI time | whole prints cpu_s_per_clock; every whole-core deck at a 1 ns maximum step, checked against gear, reltol 1e-4, 0.1 ns (design notes, Whole circuit and benches 12); the extraction's fingers merged into one device each (290 to 104 PSP devices in int1), KLU in every whole-core and settle deck, trtol 50 in whole_typ alone, each checked against the same reference (coefficients within 0.03 %, the same decisions; Whole circuit and benches 19); each bench's minutes from its measured time | 2.88 to 3.19 CPU s a whole-circuit clock with every core busy (3.12 to 3.46 before); the CI run of 2026-12-21 took 54 min on 8 cores (67 before), whole_typ 52 min of it: over the plan's 45 min and the specification's 30 (open, listed as ci_time) |
+| R11 | CI time | whole prints cpu_s_per_clock; every whole-core deck at a 1 ns maximum step, checked against gear, reltol 1e-4, 0.1 ns (design notes, Whole circuit and benches 12); the extraction's fingers merged into one device each (290 to 104 PSP devices in int1), KLU in every whole-core and settle deck, each checked against the same reference (coefficients within 0.03 %, the same decisions; Whole circuit and benches 19); trtol 50 in whole_typ tried and refused (SNDR 2.6 dB off over the full record); each bench's minutes from its measured time | 2.53 to 2.82 CPU s a whole-circuit clock with every core busy (3.12 to 3.46 before); the last CI run of 2026-12-21 took 47 min on 8 cores (67 before), whole_typ 43 min of it: over the plan's 45 min and the specification's 30 (open, listed as ci_time) |
 | R12 | DAC acted on the previous bit before the comparator resolved | DAC waits for rdy (dac cell); settle1 applies the DAC step 1.0 ns into phase 2 | settle1 met at every corner |
 | R13 | input leakage during calibration | branch design check: isolation with a -6 dBFS tone on; the whole bench keeps the tone on | isolation 127 dB at ss_cold with the committed input gate, 109.7 dB (tt) and 103.1 dB (ff_hot) with the first-cut gate, at the measurement's floor: >= 55 dB met; HD3 -59.0 dBc at ss_cold misses the -65 dBc design target (listed: design_check_hd3); the whole bench keeps the tone on through calibration and its decisions match the model's at every corner |
 | R14 | settle bench understated int1's step | settle1 steps 0.7 V with the DAC part delayed, settle2 0.4 V | settle1 9.60 ns, settle2 9.52 ns worst (ss_hot), limit 11 ns, design target 8 ns not met at the slow corners |
