@@ -35,16 +35,16 @@ class BenchError(RuntimeError):
     pass
 
 
-def build(out_dir: Path) -> Path:
+def build(out_dir: Path, top: str = "tb_leyra_cal", sources=RTL) -> Path:
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
-    for f in RTL:
+    for f in sources:
         if not f.exists():
             raise BenchError(f"missing {f}")
     out_dir.mkdir(parents=True, exist_ok=True)
-    vvp = out_dir / "tb_leyra_cal.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_leyra_cal"] + [str(f) for f in RTL]
+    vvp = out_dir / f"{top}.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", top] + [str(f) for f in sources]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=BUILD_TIMEOUT_S)
     except subprocess.TimeoutExpired:

@@ -15,22 +15,20 @@ error (exit 2), never a count.
 import itertools
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import BenchError, build  # noqa: E402
 RTL = [ROOT / "rtl" / "leyra_cal.sv", ROOT / "rtl" / "tb_leyra_reset.sv"]
 OUTPUTS = ["trim4", "trim3", "trim2", "trim1", "trim0", "cal_done", "cal", "rst", "kick", "mode_bp",
            "win_end", "win_ok", "v_seen"]
 CLOCKS = 80
 TIMEOUT_S = 120
 LINE = re.compile(r"^out (\d+) ([01xz]{5}) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz]) ([01xz])$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def unknown_bits(text: str, clocks: int = CLOCKS) -> set:
@@ -51,25 +49,6 @@ def unknown_bits(text: str, clocks: int = CLOCKS) -> set:
     return bad
 
 
-def build(out_dir: Path) -> Path:
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
-    for f in RTL:
-        if not f.exists():
-            raise BenchError(f"missing {f}")
-    out_dir.mkdir(parents=True, exist_ok=True)
-    vvp = out_dir / "tb_leyra_reset.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(vvp), "-s", "tb_leyra_reset"] + [str(f) for f in RTL]
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError("iverilog timed out")
-    if p.returncode != 0 or not vvp.exists():
-        raise BenchError(f"iverilog failed:\n{p.stdout}{p.stderr}")
-    return vvp
-
-
 def run_case(vvp: Path, en: int, mode: int, tp: int) -> set:
     try:
         p = subprocess.run(["vvp", "-n", str(vvp), f"+en={en}", f"+mode={mode}", f"+tp={tp}"],
@@ -84,7 +63,7 @@ def run_case(vvp: Path, en: int, mode: int, tp: int) -> set:
 def main() -> int:
     out_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
     try:
-        vvp = build(out_dir)
+        vvp = build(out_dir, "tb_leyra_reset", RTL)
         bad = set()
         for en, mode, tp in itertools.product((0, 1), repeat=3):
             b = run_case(vvp, en, mode, tp)

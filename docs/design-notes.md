@@ -136,6 +136,13 @@ each block.
    leak through it. Fix: two 1 um PMOS in the bias cell pull ib_ota1 and ib_ota2 to vdd while en is
    low: 1.56 uA at ff_hot.
 
+9. **The power-down bench found no operating point at tt, -20 C** (crossed corners, 1.14 and 1.26 V:
+   "Transient op failed, timestep too small" at vrefp). Cause: vdd on at t = 0 with the clock
+   stopped and every switched node on rshunt alone; the iteration from that start did not converge
+   at the cold typical corner. Fix: the supply ramps from 0 over 20 ns (a power-up), so that the
+   operating point is the trivial one at 0 V. pd 0.170 / 0.205 uA there, 2.05 uA at ff_hot (2.21
+   uA before; LEYRA design checks, crossed corners).
+
 ## Calibration logic and model
 
 1. **Search residual 19.57 kHz against the plan's 19 kHz** (model, 70 dB, offsets up to 4% of the
@@ -431,3 +438,7 @@ each block.
    tt / ff_hot (codes 19 and 20). Same layout: DRC clean, LVS match, 2910 fF of wiring, settle1
    8.79 / 10.29 ns at ss_cold / ss_hot (`signoff sim signoff/int1.toml settle1 --corner
    ss_cold,ss_hot`).
+11. **The planted layout fault no longer built** once `make layout` ran `signoff extract` for the
+   merged netlist: extraction refuses a layout that does not match its schematic, so the fault's
+   build failed ("which is no catch") before LVS could catch it. Fix: `make gds` builds the GDS
+   alone, and the fault builds that; LVS catches it as before.
