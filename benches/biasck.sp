@@ -1,58 +1,54 @@
 LEYRA biasck: bias cell currents, common modes, start-up after en and power-down current
-* Design check (not a locked row). The bias cell sits on its own supply source (vddb) so that its
-* own current is measured; the two OTA stand-ins (diode-connected PMOS, as the OTAs' bias input,
-* plus 0.3 pF of gate and wire) are fed from vdd. en rises at 200 ns, from power-down.
-* Prints: i_ota1_ua, i_ota2_ua (sunk at the end), v_ota1 (the pin voltage the stand-in sets),
-* vcm_v, vcmi_v, startup_ns (en rise to the last time a current leaves 1 % or vcm/vcmi leave 2 mV
-* of their final values), pd_ua (bias cell's vdd current, en low), pd_vref_ua (vrefp current, en
-* low), i_vrefp_ua (vrefp current converting), v_ibias_pd_mv (the ibias pin in power-down).
 
 .param tdis=200n
+* SUPPLIES
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* references through 10 ohm (LEYRA architecture, Pins)
+* REFERENCES THROUGH 10 OHM
 vrp vrpx 0 0.85
 rrp vrpx vrefp 10
 vrn vrnx 0 0.35
 rrn vrnx vrefn 10
-* bias current: 10 uA into the pin, with 1 Mohm and 100 fF across the source
+* BIAS CURRENT, 10 UA INTO THE PIN
 iin 0 ibias dc 10u
 rin ibias 0 1meg
 cin ibias 0 100f
-* en through 50 ohm, 100 ps edge
+* EN FROM POWER-DOWN AT 200 NS
 ven enx 0 pwl(0 0 {tdis} 0 {tdis+100p} {vdd})
 ren enx en 50
 
+* BIAS CELL ON ITS OWN SUPPLY
 xb ibias en vrefp vrefn vcm vcmi ib1 ib2 vddb 0 bias
 
-* OTA stand-ins: ammeter, diode-connected PMOS 4 x 0.5 um (VSG about 0.6 V at 20 uA), 0.3 pF
+* OTA STAND-INS, 0.3 PF EACH
 vm1 o1 ib1 0
 xo1 o1 o1 vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1 o1 0 cparasitic c=300f
 vm2 o2 ib2 0
 xo2 o2 o2 vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc2 o2 0 cparasitic c=300f
-* common-mode users: switches and wiring, 1 pF each
+* COMMON-MODE USERS, 1 PF EACH
 xl1 vcm 0 cparasitic c=1p
 xl2 vcmi 0 cparasitic c=1p
 
+* ANALYSIS
 .option method=gear reltol=1e-4
 .tran 1n 1.2u
 .control
 save i(vm1) i(vm2) i(vddb) i(vrp) v(vcm) v(vcmi) v(o1) v(ibias)
 run
-* power-down window: 100..190 ns (en low)
+* power-down window, en low
 meas tran ipd avg i(vddb) from=100n to=190n
 meas tran irpd avg i(vrp) from=100n to=190n
 meas tran vibpd avg v(ibias) from=100n to=190n
-* final values: 1.10..1.20 us
+* final values
 meas tran i1f avg i(vm1) from=1.1u to=1.2u
 meas tran i2f avg i(vm2) from=1.1u to=1.2u
 meas tran vcmf avg v(vcm) from=1.1u to=1.2u
 meas tran vcmif avg v(vcmi) from=1.1u to=1.2u
 meas tran vo1f avg v(o1) from=1.1u to=1.2u
 meas tran irp avg i(vrp) from=1.1u to=1.2u
-* settle error, in units of its band (1 % of current, 2 mV of voltage); the largest of the four
+* settle error in units of its band, the largest
 let e1 = abs(i(vm1)/i1f - 1)/0.01
 let e2 = abs(i(vm2)/i2f - 1)/0.01
 let e3 = abs(v(vcm) - vcmf)/2m
@@ -72,7 +68,7 @@ let pd = -ipd*1e6
 let pdr = -irpd*1e6
 let ir = -irp*1e6
 let vib = vibpd*1e3
-* alive: both sinks carry more than 10 uA, vcm between 0.5 and 0.7 V
+* alive: both sinks and vcm
 if (i1f gt 10u) & (i2f gt 10u) & (vcmf gt 0.5) & (vcmf lt 0.7)
   echo "i_ota1_ua = $&i1"
   echo "i_ota2_ua = $&i2"

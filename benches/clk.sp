@@ -1,19 +1,5 @@
 LEYRA clk: clkgen delays, edges, non-overlap and en gating with the estimated loads
-* Design check (not a locked row). Bench phases 40 MHz, gap 0.5 ns, 100 ps edges through 50 ohm:
-* phi1 high 0.45..12.35 ns (50 %) of each 25 ns clock, phi2 12.95..24.95 ns. Loads (estimates,
-* see the clkgen cell): 150 fF on each of the eight phase nets, 40 fF on clkc. en falls at 110 ns
-* (inside phi2 of clock 4).
-* Figures (clock 2, 50..75 ns, and clock 3 for the return edges):
-*   nonoverlap_ns  least time from a delayed phase's switches being off (p1d below 10 % of vdd,
-*                  p1db above 90 %) to the other phase's switches starting to turn on (p2 above
-*                  10 %, p2b below 90 %), over both phase orders
-*   d_p1_on_ns, d_p1_off_ns, d_p2_on_ns, d_p2_off_ns   bench phase edge (50 %) to p1/p2 (50 %)
-*   delay_p1d_ns, delay_p2d_ns   p1 fall to p1d fall, p2 fall to p2d fall (50 %): the bottom-plate delay
-*   skew_b_ns      largest |pk - not pkb| at the falling edge of pk, over p1, p2, p1d, p2d (50 %)
-*   strobe_after_p1_ns   p1 fall (50 %) to clkc rise (50 %)
-*   edge_rise_ps, edge_fall_ps   slowest 10-90 % rising and falling edge over the eight phase nets
-*   clkgen_uw      clkgen supply power over clocks 1..3, loads included
-*   gated_ok       1 when, 5 ns after en falls, every phase is low, every complement high, clkc low
+* BENCH PHASES, EN, CLKGEN AND ITS LOADS
 
 vdd vdd 0 {vdd}
 vddg vddg 0 {vdd}
@@ -39,12 +25,12 @@ run
 let vh = v(vdd)[0]/2
 let v1 = 0.1*v(vdd)[0]
 let v9 = 0.9*v(vdd)[0]
-* ---- non-overlap, clock 2: p1 pair off (end of phi1, about 62 ns) to p2 pair on
+* NON-OVERLAP, CLOCK 2
 meas tran a1 when v(p1d)=$&v1 td=55n fall=1
 meas tran a2 when v(p1db)=$&v9 td=55n rise=1
 meas tran a3 when v(p2)=$&v1 td=55n rise=1
 meas tran a4 when v(p2b)=$&v9 td=55n fall=1
-* p2 pair off (end of phi2, about 75 ns) to p1 pair on (clock 3)
+* p2 pair off to p1 pair on, clock 3
 meas tran b1 when v(p2d)=$&v1 td=70n fall=1
 meas tran b2 when v(p2db)=$&v9 td=70n rise=1
 meas tran b3 when v(p1)=$&v1 td=70n rise=1
@@ -56,7 +42,7 @@ let bon = (b3 + b4 - abs(b3 - b4))/2
 let na = aon - aoff
 let nb = bon - boff
 let nov = (na + nb - abs(na - nb))/2*1e9
-* ---- delays from the bench's phases (clock 2: phi1 rises 50.45, falls 62.45; phi2 rises 62.95, falls 74.95 ns)
+* DELAYS FROM THE BENCH PHASES
 meas tran c1 when v(p1)=$&vh td=50n rise=1
 meas tran c2 when v(p1)=$&vh td=55n fall=1
 meas tran c3 when v(p2)=$&vh td=62.5n rise=1
@@ -82,7 +68,7 @@ let ska = (sk1 + sk2 + abs(sk1 - sk2))/2
 let skb = (sk3 + sk4 + abs(sk3 - sk4))/2
 let skew = (ska + skb + abs(ska - skb))/2*1e9
 let dstr = (c7 - c2)*1e9
-* ---- edges (10-90 %), clock 2
+* EDGES, 10 TO 90 %
 meas tran e1 trig v(p1) val=$&v1 td=50n rise=1 targ v(p1) val=$&v9 td=50n rise=1
 meas tran e2 trig v(p1b) val=$&v1 td=55n rise=1 targ v(p1b) val=$&v9 td=55n rise=1
 meas tran e3 trig v(p1d) val=$&v1 td=50n rise=1 targ v(p1d) val=$&v9 td=50n rise=1
@@ -113,10 +99,10 @@ let fd = (f7 + f8 + abs(f7 - f8))/2
 let fe = (fa + fb + abs(fa - fb))/2
 let ff = (fc + fd + abs(fc - fd))/2
 let efall = (fe + ff + abs(fe - ff))/2*1e12
-* ---- power, clocks 1..3
+* POWER, CLOCKS 1 TO 3
 meas tran ig avg i(vddg) from=25n to=100n
 let pw = -ig*v(vdd)[0]*1e6
-* ---- en gating: 5 ns after en falls (115 ns)
+* EN GATING, 5 NS AFTER EN FALLS
 meas tran g1 find v(p1) at=115n
 meas tran g2 find v(p2) at=115n
 meas tran g3 find v(p1d) at=115n
@@ -129,7 +115,7 @@ meas tran g9 find v(clkc) at=115n
 let glow = (g1 lt v1) & (g2 lt v1) & (g3 lt v1) & (g4 lt v1) & (g9 lt v1)
 let ghigh = (g5 gt v9) & (g6 gt v9) & (g7 gt v9) & (g8 gt v9)
 let gok = glow & ghigh
-* alive: both phases and the strobe switched in clock 2
+* alive: both phases and the strobe switched
 if (c1 gt 50n) & (c3 gt 62n) & (c7 gt 55n)
   echo "nonoverlap_ns = $&nov"
   echo "d_p1_on_ns = $&dp1on"

@@ -1,32 +1,5 @@
 LEYRA comp: comparator decision time, rdy, DAC levels and settling, summer attenuation, offset
-* Design check (not a locked row). Cells: clkgen, comp, dac, ffsum (all schematic).
-* Clock: phi1/phi2 40 MHz, gap 0.5 ns, 100 ps edges through 50 ohm (phi1 high 0.45..12.35 ns of
-* each 25 ns clock at 50 %, phi2 12.95..24.95 ns); clkgen's eight phase nets carry 150 fF each
-* (the integrators' switch gates, estimated), clkc the comparators plus 20 fF of wire.
-*
-* Section A (comparator xca, dac xda): yp/yn from sources through 1 kohm with 0.45 pF a side (the
-* summer's output); clocks 0..7 put +1, -1, +1, -100, +100, -100, +100, -1 mV at the strobe.
-* Clocks 5 and 6 run with cal = 1, clock 6 also with kick = 1. Prints the decision time (clkc 50 %
-* rise to v 50 %) and rdy time at 1 mV and 100 mV (worse of the two signs), rdy's fall after
-* clkc's fall, the DAC's differential level at the end of phi2 for v = 1, v = 0, cal, and kick,
-* and the DAC timing at 1 mV: from the bench's phi2 rise to dacp at half its step (start) and
-* to dacp within 0.1 % of the 0.5 V differential step (0.5 mV) of its end-of-phase value (settle),
-* and the largest differential move (dacp - dacn) the wrong way before the plates take their
-* references (R12; about 0).
-* DAC load: 0.2 pF cap_cmim a side to a 0.35 V virtual-ground stand-in (50 ohm) plus 20 fF.
-*
-* Section C (ffsum xfs, comparator xcc): x1, x2, u from sources through 200 ohm (the integrators'
-* outputs); y = v(yp) - v(yn) taken 0.2 ns before the strobe. Clocks: 0/1 cal, x1 = +-0.2 V
-* (the kick); 2 bandpass x1 = 0.2 V; 3 bandpass x2 = 0.2 V; 4 bandpass u = 0.2 V; 5 lowpass
-* x2 = 0.2 V; 6 cal with u = x2 = 0.2 V (isolation); 7 bandpass x1 = x2 = 0.2 V (k1 + k2).
-* Prints each weight (y / input), the kick at the comparator and 4 % of it (the offset budget).
-*
-* Section B (four comparators xo1..xo4, own 100 MHz clock through 50 ohm): a servo steps each
-* comparator's differential input toward its threshold, by 1 mV a decision for 12 decisions (range
-* +-12 mV), then by 0.2 mV; the mean input over the last 12 decisions is the input-referred
-* offset. Each instance draws its own mismatch in a mismatch run (signoff sim ... --samples N);
-* without mismatch the offsets read about 0. (signoff runs every sample at once: --samples 10
-* starts ten ngspice processes.)
+* CLOCKS
 
 vdd vdd 0 {vdd}
 vp1 a1 0 pulse(0 {vdd} 0.4n 100p 100p 11.9n 25n)
@@ -45,7 +18,7 @@ xl6 p2b 0 cparasitic c=150f
 xl7 p2d 0 cparasitic c=150f
 xl8 p2db 0 cparasitic c=150f
 xl9 clkc 0 cparasitic c=20f
-* references and common mode as the bias cell gives them (10 ohm + 10 pF; 3.5 kohm + 6 pF)
+* REFERENCES AND VCM AS THE BIAS CELL GIVES THEM
 vrp rpx 0 0.85
 rrp rpx vrefp 10
 xcrp vrefp 0 cap_cmim w=81.6u l=81.6u
@@ -56,10 +29,10 @@ vcmx cmx 0 0.6
 rcm cmx vcm 3.5k
 xccm vcm 0 cap_cmim w=63.2u l=63.2u
 
-* section A: yp/yn from sources through 1 kohm, 0.45 pF a side (the summer's output stand-in)
+* SECTION A, COMPARATOR AND DAC
 vya yax 0 pwl(0n 0.6005 28n 0.6005 28.1n 0.5995 53n 0.5995 53.1n 0.6005 78n 0.6005 78.1n 0.55 103n 0.55 103.1n 0.65 128n 0.65 128.1n 0.55 153n 0.55 153.1n 0.65 178n 0.65 178.1n 0.5995)
 vyb ybx 0 pwl(0n 0.5995 28n 0.5995 28.1n 0.6005 53n 0.6005 53.1n 0.5995 78n 0.5995 78.1n 0.65 103n 0.65 103.1n 0.55 128n 0.55 128.1n 0.65 153n 0.65 153.1n 0.55 178n 0.55 178.1n 0.6005)
-* cal and kick from the logic: change 1 ns into phi1, 100 ps edges, through 50 ohm
+* cal and kick change 1 ns into phi1
 vcala calax 0 pwl(0n {0} 26n {0} 26.1n {0} 51n {0} 51.1n {0} 76n {0} 76.1n {0} 101n {0} 101.1n {0} 126n {0} 126.1n {vdd} 151n {vdd} 151.1n {vdd} 176n {vdd} 176.1n {0})
 rya yax ypa 1k
 ryb ybx yna 1k
@@ -81,6 +54,7 @@ rvgp vgx vgp 50
 rvgn vgx vgn 50
 
 vkia kiax 0 pwl(0n {0} 26n {0} 26.1n {0} 51n {0} 51.1n {0} 76n {0} 76.1n {0} 101n {0} 101.1n {0} 126n {0} 126.1n {0} 151n {0} 151.1n {vdd} 176n {vdd} 176.1n {0})
+* SECTION C, SUMMER AND COMPARATOR
 vup upc 0 pwl(0n 0.6 26n 0.6 26.1n 0.6 51n 0.6 51.1n 0.6 76n 0.6 76.1n 0.6 101n 0.6 101.1n 0.7 126n 0.7 126.1n 0.6 151n 0.6 151.1n 0.7 176n 0.7 176.1n 0.6)
 vun unc 0 pwl(0n 0.6 26n 0.6 26.1n 0.6 51n 0.6 51.1n 0.6 76n 0.6 76.1n 0.6 101n 0.6 101.1n 0.5 126n 0.5 126.1n 0.6 151n 0.6 151.1n 0.5 176n 0.5 176.1n 0.6)
 vx1p x1pc 0 pwl(0n 0.7 26n 0.7 26.1n 0.5 51n 0.5 51.1n 0.7 76n 0.7 76.1n 0.6 101n 0.6 101.1n 0.6 126n 0.6 126.1n 0.6 151n 0.6 151.1n 0.6 176n 0.6 176.1n 0.7)
@@ -103,7 +77,7 @@ xwc vc 0 cparasitic c=50f
 xwd vbc 0 cparasitic c=50f
 xwe rdyc 0 cparasitic c=50f
 
-* section B: servo offset, 100 MHz
+* SECTION B, SERVO OFFSET AT 100 MHZ
 vob aob 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 cq1 q1 0 1p
 rq1 q1 0 1g
@@ -150,11 +124,8 @@ xcn4 yn4 0 cparasitic c=450f
 rc4 aob ck4 50
 xo4 yp4 yn4 ck4 vo4 vbo4 rdo4 vdd 0 comp
 
-* The run starts from these initial conditions without an operating point (uic): the summer's
-* summing nodes and signal plates have no DC path while phi1 and phi2 are both low (all its
-* switches open), and with seven latches the operating point failed at ss_cold. Every other node
-* settles within the first clock (clock 0 is a warm-up: no figure is taken from it in section A).
-* SR latches start at v = 0, servo integrators at 0 V, references and vcm at their values.
+* uic: the summer has no DC path with both phases low, and with seven latches the op failed at ss_cold.
+* SR latches at v = 0, servos at 0 V
 .ic v(vcm)=0.6 v(vrefp)=0.85 v(vrefn)=0.35
 .ic v(ypc)=0.6 v(ync)=0.6 v(xfs.a1p)=0.6 v(xfs.a1n)=0.6 v(xfs.aap)=0.6 v(xfs.aan)=0.6 v(xfs.abp)=0.6 v(xfs.abn)=0.6
 .ic v(xca.vi)=0 v(xca.vbi)={vdd} v(xcc.vi)=0 v(xcc.vbi)={vdd} v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
@@ -167,7 +138,7 @@ run
 let vh = v(vdd)[0]/2
 let dd = v(dacp) - v(dacn)
 let yd = v(ypc) - v(ync)
-* ---- section A
+* SECTION A
 meas tran tv0 trig v(clkc) val=$&vh td=5n rise=1 targ v(va) val=$&vh td=12n cross=1
 meas tran tr0 trig v(clkc) val=$&vh td=5n rise=1 targ v(rdya) val=$&vh td=12n rise=1
 meas tran tf0 trig v(clkc) val=$&vh td=20n fall=1 targ v(rdya) val=$&vh td=20n fall=1
@@ -205,7 +176,7 @@ let tr1 = (tr1 + tr2 + abs(tr1 - tr2))/2*1e9
 let td100 = (tv3 + tv4 + abs(tv3 - tv4))/2*1e9
 let tr100 = (tr3 + tr4 + abs(tr3 - tr4))/2*1e9
 let trf = (tf1 + tf2 + abs(tf1 - tf2))/2*1e9
-* DAC at 1 mV (clock 1: v = 0, dacp goes to vrefn; clock 2: v = 1, dacp goes to vrefp)
+* DAC at 1 mV, clocks 1 and 2
 meas tran dp1 find v(dacp) at=49.4n
 meas tran ds1 when v(dacp)=0.475 td=37.5n fall=1
 meas tran dp2 find v(dacp) at=74.4n
@@ -221,15 +192,14 @@ let dst2 = (ds2 - 62.95n)*1e9
 let dse1 = (de1 - 37.95n)*1e9
 let dse2 = (de2 - 62.95n)*1e9
 let dstart = (dst1 + dst2 + abs(dst1 - dst2))/2
-* wrong-way differential excursion in phi2 (R12): clock 1 ends at -0.5 V, so any dacp - dacn above 0
-* is wrong; clock 2 ends at +0.5 V, so any value below 0 is wrong
+* wrong-way excursion in phi2
 meas tran wu1 max dd from=37.5n to=49.4n
 meas tran wd2 min dd from=62.5n to=74.4n
 let wa = wu1*1000
 let wb = -wd2*1000
 let wrong = (wa + wb + abs(wa - wb))/2
 let dsettle = (dse1 + dse2 + abs(dse1 - dse2))/2
-* alive: the comparator toggled every clock and rdy rose each time
+* alive: toggles and rdy every clock
 if (tv1 gt 0) & (tv2 gt 0) & (tv3 gt 0) & (tv4 gt 0) & (tr1 gt 0) & (tr3 gt 0)
   echo "t_decide_1mv_ns = $&td1"
   echo "t_rdy_1mv_ns = $&tr1"
@@ -244,7 +214,7 @@ if (tv1 gt 0) & (tv2 gt 0) & (tv3 gt 0) & (tv4 gt 0) & (tr1 gt 0) & (tr3 gt 0)
   echo "dac_settle_ns = $&dsettle"
   echo "dac_wrong_mv = $&wrong"
 end
-* ---- section C
+* SECTION C
 meas tran yc0 find yd at=12.6n
 meas tran yr0 find yd at=24.4n
 meas tran vc0 find v(vc) at=24.4n
@@ -291,7 +261,7 @@ if (vc0 gt vh) & (vc1 lt vh) & (vc2 gt vh) & (vc3 lt vh)
   echo "offset_budget_mv = $&budget"
   echo "y_after_reset_mv = $&yres"
 end
-* ---- section B
+* SECTION B
 meas tran os1 avg v(q1) from=180n to=300n
 meas tran os2 avg v(q2) from=180n to=300n
 meas tran os3 avg v(q3) from=180n to=300n
@@ -301,8 +271,7 @@ let o2 = os2*1000
 let o3 = os3*1000
 let o4 = os4*1000
 let orms = sqrt((o1*o1 + o2*o2 + o3*o3 + o4*o4)/4)
-* alive: every servo dithers over the last 12 decisions (its input spans 0.1 to 2 mV); a stuck
-* comparator would ramp its input by 2.4 mV over that window
+* alive: every servo dithers
 meas tran qmax1 max v(q1) from=180n to=300n
 meas tran qmin1 min v(q1) from=180n to=300n
 let sw1 = (qmax1 - qmin1)*1000

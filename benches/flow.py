@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""OpenROAD flow of the calibration logic (rows flow_setup_slack, flow_hold_slack, flow_violations;
-command bench, no corners).
-
-Runs the kit's stock ORFS platform for ihp-sg13g2 on rtl/leyra_cal.sv with flow/config.mk (40 MHz
-on phi1, flow/constraint.sdc: corners slow and fast, a 5 % derate, a 0.1 ns hold margin) from
-synthesis to the final GDS. The flow's own LVS is not run. Then reads the routed design in OpenROAD
-once a corner, with that corner's Liberty alone loaded and the extracted parasitics (flow/sta.tcl),
-and the detailed router's last violation count. Prints each corner's slacks, then
-
-    setup_slack_ns = worst setup slack over both corners
-    hold_slack_ns  = worst hold slack over both corners
-    route_violations = detailed routing violations left
-
-A missing tool or file, a failed flow step, a time-out or a missing report line is an error (exit 2).
-"""
-
 import os
 import re
 import shutil

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the calibration logic (rtl/leyra_cal.sv) against the model, clock by clock.
-
-Builds rtl/tb_leyra_cal.sv with the RTL in Icarus, writes each case's vectors from the model
-(model/logic_vectors.py, cases in tests/cases/logic_cases.json) under build/logic/, runs the bench
-once a case, and judges the RTL's trace: equal to the model's logic at every line (no unknown bit),
-and holding the case's own expectations. Prints one line per case, "case NAME: pass" or
-"case NAME: miss: reasons" (a case that fails stays in as a listed miss), then
-
-    failures = N        cases that missed
-
-Exits non-zero when the bench cannot run: a missing tool or file, a build error, a crash, a
-time-out or an unreadable trace. --strict also exits 1 when a case missed (make logic).
-"""
+"""Logic bench: the calibration logic (rtl/leyra_cal.sv) against the model, clock by clock."""
 
 import argparse
 import re

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Reset bench of the calibration logic (row logic_reset; command bench, no corners).
-
-Builds rtl/tb_leyra_reset.sv with rtl/leyra_cal.sv in Icarus and runs it with en, mode and
-trim_preset in each of their eight states, every input driven from power-up and rst_n low for the
-first three clocks. Every output bit is read once a clock from the first clock edge on. Prints one
-line a case with the output bits that were ever unknown, then
-
-    unknown_outputs = N     output bits (of 13) unknown at some clock in some case
-
-A missing tool or file, a build error, a crash, a time-out, a missing or garbled output line is an
-error (exit 2), never a count.
-"""
-
 import itertools
 import os
 import re
@@ -32,8 +19,7 @@ LINE = re.compile(r"^out (\d+) ([01xz]{5}) ([01xz]) ([01xz]) ([01xz]) ([01xz]) (
 
 
 def unknown_bits(text: str, clocks: int = CLOCKS) -> set:
-    """Names of the output bits unknown on some line of one case's output; the lines must be
-    0 .. clocks-1 in order and the output must end in 'done'."""
+    """Output bits unknown on some line of one case; lines 0 .. clocks-1 in order, then 'done'."""
     lines = [x for x in text.splitlines() if x.startswith("out")]
     if not re.search(r"^done$", text, re.M):
         raise BenchError("the bench did not finish")

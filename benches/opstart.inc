@@ -1,8 +1,4 @@
-* LEYRA core operating-point start (included text): shared by every bench that instantiates the
-* core as xcore.
-* Starting point for the operating point: switched-capacitor nodes have no DC path of their own
-* (rshunt gives each 1e12 ohm to ground), and the OTAs' bias diodes and CMFB control nodes need a
-* start near their working point or the operating point fails (timestep too small).
+* OPERATING-POINT START
 .option rshunt=1e12
 .ic v(xcore.vcm)=0.6 v(xcore.vcmi)=0.30 v(xcore.ib1)=0.7 v(xcore.ib2)=0.7
 + v(xcore.xint1.sp)=0.30 v(xcore.xint1.sn)=0.30 v(xcore.xint2.tp)=0.30 v(xcore.xint2.tn)=0.30 v(xcore.xint1.xb)=0.30

@@ -1,13 +1,11 @@
 LEYRA power-down current (row powerdown_current, ff_hot)
-* The core is enabled for 200 ns with the clock stopped (alive: it must draw more than 0.5 mA),
-* then en falls and the clock stays stopped; the vdd current is averaged over the last 500 ns of
-* 3 us, once the on-chip decoupling has settled. Logic outputs are bench sources at the levels that
-* the logic holds in OFF (cal 1, rst 1, kick 0, trim 16). The supply ramps up over 20 ns: with vdd
-* on at t = 0 the operating point failed at tt, -20 C (LEYRA design checks, crossed corners).
+* CELLS
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
+* SETTINGS
 .option method=gear reltol=1e-4
+* SUPPLY RAMP, REFERENCES, BIAS, INPUT
 vdd vdd 0 pwl(0 0 20n {vdd})
 vrp vrps 0 0.85
 rrp vrps vrefp 10
@@ -21,11 +19,12 @@ vip ips 0 0.6
 rip ips inp 1k
 vin ins 0 0.6
 rin ins inn 1k
-* clock stopped: both phases low through 50 ohm
+* CLOCK STOPPED
 vp1 p1s 0 0
 rp1 p1s phi1 50
 vp2 p2s 0 0
 rp2 p2s phi2 50
+* CONTROLS FROM SOURCES
 ven ens 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 ren ens en 100
 vcal cals 0 {vdd}
@@ -46,8 +45,10 @@ vt1 t1s 0 0
 rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
+* CORE
 xcore inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd 0 leyra_core
 .include $ROOT/benches/opstart.inc
+* ANALYSIS
 .save i(vdd)
 .tran 1n 3u
 .control

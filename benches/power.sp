@@ -1,17 +1,14 @@
 LEYRA supply power while converting (row power, tt)
-* The transistor core converts a -6 dBFS tone at 10.27 MHz in bandpass with trim code 16. The
-* logic's outputs are bench sources here (cal 0, rst for the first two clocks, kick 0, mode_bp 1):
-* the logic's own power is that of about 80 flip-flops and is not in this figure. Power is vdd
-* times the mean vdd current over clocks 20 to 40 (references and the 10 uA bias come from their own
-* sources). Alive: the bitstream must toggle, the OTAs draw current and each integrator's peak
-* differential output reaches 0.1 V over the same clocks, or no figure is printed (the summer's direct
-* input path toggles the comparator with both OTAs dead).
+* CELLS
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
+* SETTINGS
 .option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
+* PINS
 .param tone_amp=0.125 tone_hz=10.2734375e6
 .include $ROOT/benches/pins.inc
+* CONTROLS FROM SOURCES
 ven ens 0 {vdd}
 ren ens en 100
 vcal cals 0 0
@@ -32,6 +29,7 @@ vt1 t1s 0 0
 rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
+* ANALYSIS
 .save i(vdd) v(bs) v(vdd) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .tran 0.1n 1000.55n 0 1n
 .control

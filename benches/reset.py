@@ -13,14 +13,13 @@ import rings  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 RESET_FIRST = 10
-RESET_SEARCH = 2    # the logic's reset before each kick
-RING = 3            # clocks of ringing before the search's reset
-MIN_RING = 0.2      # full-scale units: the first ring must reach this
+RESET_SEARCH = 2    # search's reset before a kick
+RING = 3            # clocks of ringing
+MIN_RING = 0.2      # FS, first ring's peak
 
 
 def residues(t, x1, x2, kicks, min_ring=MIN_RING):
-    """Largest |x1| and |x2| (full-scale units) at the kick clocks, and the first ring's peak |x1|
-    over the clocks after its kick. Raises on a dead ring."""
+    """Largest |x1| and |x2| (FS) at the kick clocks and the first ring's peak |x1|; a dead ring raises."""
     if len(kicks) < 2:
         raise coefm.MeasureError("two kicks are needed: the second follows the search's reset")
     r1 = coefm.sample(t, x1, kicks)

@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""LEYRA resonance bench (rows resonance, resonance_mismatch, model_agreement; command bench).
-
-1. Coefficients from charge-transfer transients of the transistor core at this corner and sample
-   (loop-open rings at trim code 0 and at each bit alone; benches/rings.py, meas/coef.py).
-2. The model's search on them, started from the reset's residue read at the rings' kick clocks
-   (model/leyra_model.py), gives the trim code, the model's resonance at
-   that code, and the model's resonance at code 16 before trim (printed as
-   model_untrimmed_error_khz: a figure of the model, not of the transistors).
-3. One transistor ring at the model's code: x1 read once a clock over 140 clocks after the kick, the
-   frequency fitted (meas/resfit.py). No figure if the ring is dead.
-4. error_khz = |f0 (transistors) - 10 MHz|; agreement_khz = |f0 (model) - f0 (transistors)|.
-"""
 import os
 import sys
 
@@ -27,7 +15,7 @@ import rings  # noqa: E402
 import spicerun as sr  # noqa: E402
 from model.leyra_model import F_IF, FS, Coefficients, resonance_hz, search  # noqa: E402
 
-MIN_RING = 0.05     # full-scale units: the ring must still be this large at its last sample
+MIN_RING = 0.05     # FS at the last sample
 
 
 def kick_clock_state(folder, codes=rings.CODES):

@@ -1,13 +1,9 @@
-* LEYRA loop-open resonator rings on the whole core (body of the resonance and whole benches).
-* The bench script fills the {{...}} fields: the trim code, reset and kick as the calibration logic
-* drives them (100 ps edges through 100 ohm, 0.2 ns after the rise of phi1), and the run length.
-* Calibration state throughout: input shorted, loop open, comparator on x1 alone.
-* Pins: benches/pins.inc (input at its common mode: the tone plays no part in a loop-open ring).
-* Samples of x1 and x2 (differential) are read in phi1, where int1 holds and int2 has settled.
+* SETTINGS
 .option {{OPTIONS}}
+* PINS, INPUT AT ITS COMMON MODE
 .param tone_amp=0 tone_hz=10e6
 .include $ROOT/benches/pins.inc
-* controls as the logic drives them
+* CONTROLS AS THE LOGIC DRIVES THEM
 ven ens 0 {vdd}
 ren ens en 100
 vcal cals 0 {vdd}
@@ -28,6 +24,7 @@ vt1 t1s 0 pwl({{PWL_T1}})
 rt1 t1s t1 100
 vt0 t0s 0 pwl({{PWL_T0}})
 rt0 t0s t0 100
+* ANALYSIS
 .save v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(bs) v(kick) v(rst)
 .tran 0.1n {{TSTOP}} 0 {{TMAX}}
 .control

@@ -1,9 +1,3 @@
-"""Loop-open rings of the transistor core (benches/ring.sp): schedules and coefficient runs,
-shared by the whole-circuit and resonance benches.
-
-A ring: the integrators held in reset, trim code set, one kick (the v = -1 DAC level into int1),
-then the core rings with the loop open and is read once a clock in phi1 (meas/coef.py).
-"""
 import os
 import sys
 
@@ -18,17 +12,14 @@ import spicerun as sr  # noqa: E402
 
 T_CLK = 25e-9
 PHI1 = 0.55e-9
-CTRL = 0.2e-9           # the logic's outputs move 0.2 ns after phi1 rises (bridge delays)
-RESET_FIRST = 10        # clocks of reset before the first kick (CMFB settling from the operating point)
+CTRL = 0.2e-9           # logic outputs after phi1
+RESET_FIRST = 10        # CMFB settling
 RESET_NEXT = 3
-RING = 8                # samples read after each kick (three unknowns an integrator: coefficient, leak, offset)
-# Simulator settings of the whole-core runs: trapezoidal integration with a loose truncation-error
-# control (trtol 20, also for the XSPICE bridges and the co-simulated logic: xtrtol, without which
-# ngspice drops trtol to 1) and reltol 1e-3 keep a whole-core clock near a few seconds; the design
-# notes record the check of these settings against gear with reltol 1e-4 on the same rings.
+RING = 8                # samples after each kick
+# whole-core settings
 OPTIONS = "method=trap reltol=1e-3 trtol=20 xtrtol=20 klu"
-TMAX = "1n"   # the print step (0.1 ns) would otherwise cap the step (LEYRA design notes, Whole circuit and benches, 12)
-CAP_PROBE = "@c.xcore.xint2.xcip.c1[capacitance]"  # int2: int1 comes extracted, its devices renamed
+TMAX = "1n"   # else capped at the print step
+CAP_PROBE = "@c.xcore.xint2.xcip.c1[capacitance]"  # in int2: extraction renames int1's devices
 
 
 def edge(n):
@@ -70,7 +61,7 @@ def ring_schedule(codes, reset_first=RESET_FIRST, reset_next=RESET_NEXT, ring=RI
     return fields, kicks, n
 
 
-CODES = (0, 1, 2, 4, 8, 16)   # code 0 and each trim bit alone: the model takes each bit's weight
+CODES = (0, 1, 2, 4, 8, 16)   # code 0, each bit alone
 
 
 def measure_coefficients(folder, header, netlist, codes=CODES, options=OPTIONS, tmax=TMAX):
@@ -92,11 +83,8 @@ def measure_coefficients(folder, header, netlist, codes=CODES, options=OPTIONS, 
     return out, figs
 
 
-
-
 def ring_at(folder, header, netlist, code, samples=140, reset=RESET_FIRST, options=OPTIONS, tmax=TMAX):
-    """One long ring at a code: x1 read once a clock from the first sample after the kick, in
-    full-scale units."""
+    """x1 (FS) of one long ring at a code, once a clock from the first sample after the kick."""
     fields, kicks, last = ring_schedule([code], reset_first=reset, ring=samples)
     fields["OPTIONS"] = options
     fields["TMAX"] = tmax

@@ -1,17 +1,10 @@
-"""Deck assembly and ngspice runs for LEYRA's command benches (whole, whole_lp, resonance).
-
-A command bench gets the corner's model lines ($SIGNOFF_HEADER) and the leaf cells
-($SIGNOFF_NETLIST) from the sign-off tool; it adds the levels above (int1, int2, leyra_core) and
-a bench body from benches/, runs ngspice in $SIGNOFF_DIR, and reads the "name = value" lines that
-the deck echoes. Anything that does not run, or a figure that is missing or unparsed, raises.
-"""
 import os
 import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["int1", "int2", "leyra_core"]
-NGSPICE_TIMEOUT_S = 3 * 3600  # a hang is a failure, never a pass
+NGSPICE_TIMEOUT_S = 3 * 3600  # a hang fails
 
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
@@ -28,7 +21,7 @@ def env(name):
 
 
 def spiceinit(folder):
-    """ngspice start-up file for a run folder: one thread, the kit's compiled device models."""
+    """ngspice start-up file: one thread, the kit's device models."""
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -49,15 +42,14 @@ def body(name, params):
     left = re.findall(r"\{\{[A-Z0-9_]+\}\}", text)
     if left:
         raise BenchError(f"{name}: unfilled fields {sorted(set(left))}")
-    return text  # $ROOT stays for inline(), which reads such includes (nested ones too)
+    return text  # $ROOT kept for inline()
 
 
 _INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.M | re.I)
 
 
 def inline(text, depth=0):
-    """Replace each `.include $ROOT/PATH` line by that file's text, as the sign-off tool does for
-    plain decks, and $ROOT by the project's root everywhere."""
+    """Each `.include $ROOT/PATH` line as that file's text, and $ROOT as the project's root."""
     if depth > 4:
         raise BenchError("includes nested too deep")
 
@@ -75,7 +67,7 @@ def deck(title, header, netlist, text):
     cells = open(netlist).read()
     parts = [f"* {title}", open(header).read(), cells]
     for lv in LEVELS:
-        # a drawn level (int1) comes extracted in the netlist
+        # drawn level, extracted
         if re.search(rf"^\s*\.subckt\s+{lv}\s", cells, re.M | re.I):
             continue
         parts.append(open(os.path.join(ROOT, "cells", f"{lv}.sp")).read())
@@ -84,7 +76,7 @@ def deck(title, header, netlist, text):
 
 
 def run(folder, name, text, expect):
-    """Write NAME.sp in folder, run ngspice, return the dict of echoed figures; each of expect must be there."""
+    """Run NAME.sp in folder; the echoed figures, each of expect required."""
     folder = os.path.abspath(folder)
     spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")

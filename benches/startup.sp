@@ -1,16 +1,14 @@
 LEYRA start-up from power-down (row startup)
-* en rises at 100 ns with the clock running; the logic's outputs are bench sources at the levels
-* it holds while waiting after enable (cal 1, rst 1, trim 16). The post script (meas/settle.py)
-* takes, clock by clock, the mean vdd current (bias and OTA currents together; band +-1%) and the
-* two OTA output common modes (band +-10 mV) and prints the latest settling time after en rises.
-* The vdd current stands for the bias currents, which have no pin of their own on the core. No figure
-* unless both common modes settle within 0.1 V of 0.6 V: with the OTAs unbiased the current settles too.
+* CELLS
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .include $ROOT/cells/leyra_core.sp
+* SETTINGS
 .option method=trap reltol=1e-3 trtol=20 xtrtol=20 klu
+* PINS
 .param tone_amp=0 tone_hz=10e6
 .include $ROOT/benches/pins.inc
+* CONTROLS FROM SOURCES
 ven ens 0 pwl(0 0 100n 0 100.1n {vdd})
 ren ens en 100
 vcal cals 0 {vdd}
@@ -31,6 +29,7 @@ vt1 t1s 0 0
 rt1 t1s t1 100
 vt0 t0s 0 0
 rt0 t0s t0 100
+* ANALYSIS
 .save i(vdd) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n)
 .tran 0.1n 1600.55n 0 1n
 .control

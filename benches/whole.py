@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""LEYRA whole-circuit bench (rows whole_decisions, whole_overload; command bench, every corner).
-
-1. Coefficients: the transistor core, loop open, is reset and kicked at trim codes 0, 8 and 16
-   (benches/ring.sp); the first samples of each ring give a_dac, c, g and the two leaks
-   (meas/coef.py). These are charge-transfer transients at this corner, on the same netlist (and
-   with mismatch, the same draws) as the whole run.
-2. The model (model/leyra_model.py) runs the calibration logic's search on those coefficients and
-   gives the decisions it expects.
-3. The whole circuit: the core and the calibration logic (d_cosim) from a cold start, rst_n
-   released with en high, bandpass, a -6 dBFS tone at 10.27 MHz on throughout; trim_preset rises at
-   clock 120 and the circuit converts to clock 200.
-4. Figures: decisions_matched (the first two steps whose decision equals the model's, a hold
-   counting only where the transistors' window was valid), peak_swing_v (largest |x1| or |x2| from
-   cal_done's rise to clock 200, printed only if cal_done rose and the bitstream toggles), the
-   windows' validity, the R1 check (clocks where the logic's sampled v differs from the latch's),
-   and the wall time and CPU time of one whole-circuit clock. peak_swing_v is printed only if
-   each integrator's peak reaches 0.1 V (design review D2).
-"""
 import os
 import resource
 import sys
@@ -38,9 +20,9 @@ from rings import CAP_PROBE, edge, pwl  # noqa: E402
 
 CODES = (0, 8, 16)
 
-TONE_HZ = 10.2734375e6  # bin 263 of 1024: near the band centre, off it
-TONE_AMP = 0.125        # V a side: -6 dBFS is 0.25 V differential peak
-MIN_PEAK = 0.1          # V: each integrator converting, not the summer's direct path alone
+TONE_HZ = 10.2734375e6  # bin 263 of 1024
+TONE_AMP = 0.125        # V a side, -6 dBFS
+MIN_PEAK = 0.1          # V, each integrator
 
 
 def run_whole(folder, header, netlist, vdd, n_last=201, tp_clock=120, mode=0):
@@ -104,7 +86,7 @@ def main():
     folder, vdd = sr.env("SIGNOFF_DIR"), float(sr.env("SIGNOFF_VDD"))
     co, cfigs = rings.measure_coefficients(folder, header, netlist, codes=CODES)
     g = {k: v["g"] for k, v in co.items()}
-    # bits 2..0 as binary parts of bit 3: the two windows compared use codes 16 and 8 or 24 only
+    # bits 2..0 binary from bit 3: only codes 16, 8 and 24 are compared
     g.update({1 << b: g[0] + (g[8] - g[0]) / 2 ** (3 - b) for b in range(3)})
     mean = lambda key: float(np.mean([v[key] for v in co.values()]))
     model = expected_decisions(a=mean("a_dac"), a_dac=mean("a_dac"), g_c0=g[0], g_bits=Coefficients.bits_from_codes(g),

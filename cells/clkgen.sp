@@ -1,10 +1,6 @@
-* LEYRA clkgen: two-phase clock buffers, delayed copies, complements and the comparator strobe.
-* (draft: figures to be filled in from benches/clk.sp)
-
 .subckt clkgen phi1 phi2 en p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd vss
-
-* ---- phase 1: a1 = nand3(phi1, en, p2db) low while phase 1 runs; then one chain of four drivers
-xa1p1 a1 phi1 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* PHASE 1
+xa1p1 a1 phi1 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ a1 = nand3(phi1, en, p2db)
 xa1p2 a1 en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa1p3 a1 p2db vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa1n1 a1 phi1 a1m1 vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
@@ -21,8 +17,8 @@ xp1dp p1d x1 vdd vdd sg13_lv_pmos w=50u l=0.13u as=17p ad=17p ps=100.68u pd=100.
 xp1dbn p1db p1d vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xp1dbp p1db p1d vdd vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* ---- phase 2
-xa2p1 a2 phi2 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* PHASE 2
+xa2p1 a2 phi2 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ a2 = nand3(phi2, en, p1db)
 xa2p2 a2 en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa2p3 a2 p1db vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa2n1 a2 phi2 a2m1 vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
@@ -39,10 +35,10 @@ xp2dp p2d x2 vdd vdd sg13_lv_pmos w=50u l=0.13u as=17p ad=17p ps=100.68u pd=100.
 xp2dbn p2db p2d vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xp2dbp p2db p2d vdd vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* ---- strobe: clkc = nor(p1, enb)
+* STROBE
 xen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk1 clkc p1 kx vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xk1 clkc p1 kx vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ clkc = nor(p1, enb)
 xk2 kx enb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xk3 clkc p1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xk4 clkc enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -1,40 +1,31 @@
 .subckt int2 x1p x1n x2p x2n vcm vcmi ib p1 p1b p1d p1db p2 p2b p2d p2db rst mode_bp vdd vss
-* LEYRA int2: integrator 2, non-delaying: x2[n] = x2[n-1] + c x1[n] (a positive x1 raises x2). OTA 2 (ota2);
-* Ci2 1 pF; Cc 1 pF a side in two halves (c = 1); lowpass (mode_bp = 0) keeps half a (c = 0.5, design review R5).
-* Phase 1: Cc's outer plate takes x1 (p1d), its inner plate the opposite summing node (p1); phase 2: outer
-* plates to vcm, inner plates to vcmi (Cc reset; the inner plates at vcmi restore the summing
-* nodes' common mode every clock, design note 6). Half b reaches the inner node through the mode switch; in
-* lowpass its inner plate goes to vss.
-* rst (rstx, OTA 2's port rst): OTA 2 shorts its inputs (the summing nodes), its stage-1 outputs and its outputs; Cc keeps switching:
-* its differential charge meets the short, its common-mode charge keeps the summing nodes' common mode.
-* Switch types and parasitic rules as in int1.
-* controls: each meets an inverter first
+* CONTROLS
 XIR1n rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit inverter
 XIR1p rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 2's reset (its input, stage-1 and output shorts)
+XIR2n rstx rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rstx: OTA 2's reset
 XIR2p rstx rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XIM1n bpb mode_bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bpb: half b's inner plates to vss in lowpass
+XIM1n bpb mode_bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bpb: half b to vss in lowpass
 XIM1p bpb mode_bp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIM2n bp bpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bp: half b's mode switches (static)
+XIM2n bp bpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; bp: half b mode switches
 XIM2p bp bpb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* OTA 2: tp (x2p's summing node) drives the inverting input
+* OTA 2
 XOTA tn tp x2p x2n x2p x2n vcm ib p1 p1b p2 p2b rstx vdd vss ota2
 XCIp tp x2p cap_cmim w=25.77u l=25.77u  ; 1000.3 fF, Ci2
 XCIpp x2p vss cparasitic c=100.03f  ; bottom plate, 10% estimate
 XCIn tn x2n cap_cmim w=25.77u l=25.77u  ; 1000.3 fF, Ci2
 XCInp x2n vss cparasitic c=100.03f  ; bottom plate, 10% estimate
-* Cc: ocp takes x1p and charges tn (inner node jn), ocn takes x1n and charges tp (jp)
+* CC
 XCAp jn ocp cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Cc, half a
 XCApp ocp vss cparasitic c=49.98f  ; bottom plate, 10% estimate
 XCBp kn ocp cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Cc, half b (off in lowpass)
 XCBpp ocp vss cparasitic c=49.98f  ; bottom plate, 10% estimate
-XCSpn ocp p1d x1p vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; takes x1 (0.35-0.85 V): NMOS L 0.5 + PMOS, 0.7 to 0.8 kohm at ss_cold
+XCSpn ocp p1d x1p vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 0.7 to 0.8 kohm at ss_cold
 XCSpp ocp p1db x1p vdd sg13_lv_pmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-XJAp jn p1 tn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; inner node to the summing node (phase 1): 142 ohm at 0.3 V ss_cold
-XJBp jn p2 vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; inner node to vcmi (phase 2)
+XJAp jn p1 tn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; 142 ohm at ss_cold
+XJBp jn p2 vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; to vcmi in phase 2
 XMp kn bp jn vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; mode switch, on in bandpass
-XKp kn bpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowpass: half b's inner plate to vss
-XCRp ocp p2d vcm vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; phase 2: outer plate to vcm, 1000 ohm at 0.6 V ss_cold
+XKp kn bpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowpass: plate to vss
+XCRp ocp p2d vcm vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 1000 ohm at ss_cold
 XCAn jp ocn cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Cc, half a
 XCAnp ocn vss cparasitic c=49.98f  ; bottom plate, 10% estimate
 XCBn kp ocn cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Cc, half b (off in lowpass)
@@ -46,7 +37,7 @@ XJBn jp p2 vcmi vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u p
 XMn kp bp jp vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XKn kp bpb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCRn ocn p2d vcm vss sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* wire loads (estimates)
+* WIRE LOADS, ESTIMATED
 XWtp tp vss cparasitic c=5f
 XWtn tn vss cparasitic c=5f
 XWx2p x2p vss cparasitic c=15f

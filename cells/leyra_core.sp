@@ -1,10 +1,3 @@
-* LEYRA core: the five analog blocks wired as the LEYRA architecture (Blocks, Phases) places them,
-* with estimated wire loads (the kit's cparasitic, which follows the corner) on the nets between
-* blocks. Ports: the IP's analog pins and the nets that face the calibration logic (LEYRA blocks
-* page: Controls from the logic). Wire estimates, for a core of about 300 um x 300 um with the
-* integrators side by side: integrator outputs about 200 um of Metal2 (20 fF), summer outputs to
-* the comparator about 50 um (5 fF), DAC plates about 100 um (10 fF), clock nets about 300 um
-* (30 fF), bias and common-mode nets about 200 um (20 fF), logic-facing nets 10 fF each.
 .subckt leyra_core inp inn vrefp vrefn ibias phi1 phi2 en cal rst kick mode_bp t4 t3 t2 t1 t0 bs vdd vss
 xbias ibias en vrefp vrefn vcm vcmi ib1 ib2 vdd vss bias
 xclk phi1 phi2 en p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd vss clkgen
@@ -14,7 +7,7 @@ xint2 x1p x1n x2p x2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db rst mode_bp v
 xsum inp inn x1p x1n x2p x2n yp yn vcm p1 p1b p1d p1db p2 p2b p2d p2db cal mode_bp vdd vss ffsum
 xcmp yp yn clkc bs vb rdy vdd vss comp
 xdac bs vb rdy kick cal vrefp vrefn vcm dacp dacn p1 p1b p1d p1db p2 p2b p2d p2db vdd vss dac
-* wire loads between blocks
+* WIRE LOADS BETWEEN BLOCKS
 xw_x1p x1p vss cparasitic c=20f
 xw_x1n x1n vss cparasitic c=20f
 xw_x2p x2p vss cparasitic c=20f

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing tables for LEYRA from plain ngspice sweeps (char/mos_sweep.sp, char/dig_sweep.sp).
-
-For sg13_lv_nmos and sg13_lv_pmos at W = 10 um, |VDS| = 0.6 V, over L, at the corners tt, ss_cold
-and ss_hot: current density, gm/gds, fT, VDSAT and VGS at fixed gm/ID. Also the unit inverter's FO4
-delay and switch on-resistance over the signal range. Writes char/tables/*.md (generated files; they
-say so). Usage: char/char.py [OUTDIR]   (runs in build/char, three ngspice runs in parallel).
-"""
+"""Sizing tables from plain ngspice sweeps."""
 import os
 import subprocess
 import sys
@@ -19,7 +13,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 
-# The locked corners that bear on sizing: headroom (ss_cold), speed (ss_hot), typical.
+# headroom (ss_cold), speed (ss_hot), typical
 CORNERS = {
     "tt": ("mos_tt", 27, 1.2),
     "ss_cold": ("mos_ss", -20, 1.14),

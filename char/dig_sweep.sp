@@ -1,6 +1,4 @@
-* LEYRA digital sizing: FO4 delay of the unit inverter (Wn 0.5 um, Wp 1.0 um, L 0.13 um), and on-resistance
-* of switches (NMOS 1 um, PMOS 2 um, and both as a transmission gate) over the signal range, with the
-* gates at the rails. char/char.py fills CORNER_LINES, TEMP and VDD.
+* LEYRA digital sizing: unit inverter FO4 delay and switch on-resistance
 CORNER_LINES
 .temp TEMP
 .param vdd=VDD
@@ -10,14 +8,14 @@ xp y a vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends
 vdd vdd 0 {vdd}
 vin in 0 pulse(0 {vdd} 0.2n 50p 50p 2n 4n)
-* FO4 chain: the stage under test (x2) drives four unit inverters
+* FO4 CHAIN, X2 UNDER TEST
 x1 in a vdd 0 uinv
 x2 a b vdd 0 uinv
 x3a b c1 vdd 0 uinv
 x3b b c2 vdd 0 uinv
 x3c b c3 vdd 0 uinv
 x3d b c4 vdd 0 uinv
-* switches: 10 mV across each, signal level vs swept by alter
+* SWITCHES, 10 MV ACROSS EACH
 vs s 0 0.6
 vsd sd s 10m
 xsn sd vdd s 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

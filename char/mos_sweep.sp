@@ -1,12 +1,12 @@
-* LEYRA sizing sweep: one sg13_lv_nmos and one sg13_lv_pmos for each channel length, W = 10 um,
-* |VDS| = 0.6 V, VGS swept 0 to vdd. char/char.py fills CORNER_LINES, TEMP and VDD and reads the
-* wrdata output. Junction areas as for ng = 1 (0.34 um diffusion).
+* LEYRA sizing sweep: sg13_lv_nmos and sg13_lv_pmos at each channel length
 CORNER_LINES
 .temp TEMP
 .param vdd=VDD
+* SWEEP, |VDS| = 0.6 V
 vgn gn 0 0
 vdn dn 0 0.6
 vsp sp 0 {vdd}
+* DEVICES, W = 10 UM
 xn013 dn gn 0 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xn020 dn gn 0 0 sg13_lv_nmos w=10u l=0.20u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xn030 dn gn 0 0 sg13_lv_nmos w=10u l=0.30u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -21,7 +21,7 @@ xp050 dpx gpx sp sp sg13_lv_pmos w=10u l=0.50u as=3.4p ad=3.4p ps=20.68u pd=20.6
 xp080 dpx gpx sp sp sg13_lv_pmos w=10u l=0.80u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp120 dpx gpx sp sp sg13_lv_pmos w=10u l=1.20u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp200 dpx gpx sp sp sg13_lv_pmos w=10u l=2.00u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* PMOS gate at vdd - vgn (so the same sweep serves both), drain at vdd - 0.6
+* PMOS gate at vdd - vgn, so that one sweep serves both
 egp gpx 0 vol='vdd - v(gn)'
 edp dpx 0 vol='vdd - 0.6'
 .dc vgn 0 VDD 0.01

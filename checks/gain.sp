@@ -10,7 +10,7 @@ vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vlo lo 0 0
-* OTA 1: DC feedback through a 1 Gohm / 1 F low-pass, AC drive in series with the inputs
+* OTA 1, DC FEEDBACK, AC DRIVE IN SERIES
 xo1 i1p i1n o1p o1n o1p o1n vcm ib1 p1 p1b p2 p2b lo vdd 0 ota1
 eb1 d1 0 value={v(o1p) - v(o1n)}
 rb1 d1 f1 1e9
@@ -19,7 +19,7 @@ ef1p e1p 0 value={0.3 - v(f1)/2}
 ef1n e1n 0 value={0.3 + v(f1)/2}
 va1p i1p e1p dc 0 ac 0.5
 va1n i1n e1n dc 0 ac -0.5
-* the SC CMFB held static: its control node on its DC law, as in the stab bench
+* CMFB held static, as in stab
 eh1 vh1 0 value={v(xo1.nb) + (v(o1p) + v(o1n))/2 - v(vcm)}
 rh1 xo1.vctl vh1 1e6
 xl1p o1p 0 cap_cmim w=18.2u l=18.2u  ; 0.5 pF stand-in load

@@ -120,8 +120,7 @@ def mos(row, X, y0, name, part=None):
     n = max(1, int((wf - 0.3) / 0.36) + 1)
     c0 = y0 + wf / 2 - (n - 1) * 0.36 / 2
     ym = g(y0 + wf / 2)
-    # gate, source and drain stubs 0.9 um apart or more, the gate's outermost: they run in parallel up to the
-    # channel, and at 0.6 um with the gate's beside the drain's they gave 14 fF from cm to ta and to tb
+    # stubs 0.9 um apart, the gate's outermost (at 0.6 um, 14 fF from cm to ta and tb)
     gx, sx = X + 0.3, X + 1.2
     dlo, dhi = 1e9, -1e9
     gates = []
@@ -408,8 +407,7 @@ def spaced(nets, x0, step):
     return pos, at
 
 
-# above the main array: each side's nets together, so that p and n tracks meet only where ogp and ogn
-# (shorted in phase 2) do; in name order sp ran beside sn, kp beside kn and x1p beside x1n for 150 um
+# each side's nets together above the main array: p meets n only at ogp and ogn
 CAP_ORDER = ["vss", "sp", "jp", "kp", "x1p", "osp", "dacp", "ogn", "ogp", "dacn", "osn", "x1n", "kn", "jn", "sn"]
 
 
@@ -418,8 +416,7 @@ def channel_top(row, base):
     if row["name"] == "caps_main":
         order = [n for n in CAP_ORDER if n in nets] + sorted(nets - set(CAP_ORDER))
     else:
-        # trim bottom plates on the lowest tracks: their stubs then run beside og's for a few tracks, not
-        # half the channel (3.5 fF of og to each bit's plate, a fixed part of every bit's weight)
+        # trim bottom plates on the lowest tracks, away from og's stubs
         trim = sorted(n for n in nets if n.startswith("XTR"))
         order = trim + interleave(nets - set(trim))
     row["tracks"], end = spaced(order, base + 1.0, TP)
@@ -444,8 +441,7 @@ r = cap_row("caps_main", y, main_caps)
 y = channel_top(r, r["top"]) + ROW_GAP
 r = mos_row("nmos_int", y, [(None, n_int_plan)] + trim_plan("XTRp") + trim_plan("XTRn"))
 y = channel_top(r, r["top"]) + ROW_GAP
-# reset switches beside the devices on their nets: at the row's end they drew sp, sn, o1a, o1b, x1p and x1n
-# across the whole row
+# reset switches beside the devices on their nets
 resets = {"XOTA.XRI", "XOTA.XRS", "XOTA.XRO"}
 n_sink, n_casc, n_out = n_cc[:4], n_cc[4:8], n_cc[8:]
 r = mos_row("nmos_ota", y, [(None, ["XOTA.XRI"]), ("XOTA.tail", pair), ("vdd", ["XOTA.XPT"]),

@@ -1,14 +1,4 @@
-"""Merge the fingers of Magic's extracted int1 into one device each, as an extractor's merge does.
-
-Magic writes every gate finger as a transistor of its own and every MIM unit as a capacitor of
-its own; each transistor costs a PSP evaluation at every iteration of a transient. Fingers in
-parallel (same gate, bulk, model and length, the same two channel nets in either order) become
-one device with the summed width, ng the number of fingers, and the summed junction areas and
-perimeters on each net. MIM units in parallel become one instance with m, and a unit with both
-plates on one net (a dummy) goes. Wiring capacitors, ports and net names are kept as they are.
-
-    python3 layout/pexmerge.py build/extracted/int1.spice build/layout/int1_pex.spice
-"""
+"""Merge the fingers of Magic's extracted int1 into one device each, as an extractor's merge does."""
 import argparse
 import re
 import sys

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Input branch of integrator 1: its gain, third harmonic and isolation in cal, from x1 records.
-
-With the DAC plates and x2 held at their common mode, integrator 1 adds a u[n] to x1 each clock,
-so the difference of successive samples is the sampled input: d[n] = x1[n+1] - x1[n] = a u[n].
-For a coherent tone (bin k of N clocks) the DFT of d gives
-
-    a       = |D(k)| / (N/2) / u_amp
-    hd3_dbc = 20 log10 |D(3k, aliased)| / |D(k)|
-    iso_db  = 20 log10 |D_normal(k)| / |D_cal(k)|     (the same tone with the input shorted, cal = 1)
-
-Records: wrdata files with a header line, the time, then x1 (V). Clock n's phi1 rises at
-0.55 ns + n 25 ns; x1 is read 11 ns later (int1 holds in phi1). Usage:
-
-    branch.py NORMAL.txt CAL.txt --first 4 --count 64 --bin 17 --amp 0.25
-
-Exits non-zero, printing no figure, on a missing or garbled record, too few clocks, or a dead branch
-(a below 0.05).
-"""
+"""Input branch of integrator 1: its gain, third harmonic and isolation in cal, from x1 records."""
 import argparse
 import sys
 
@@ -54,7 +37,7 @@ def differences(t, x1, first, count):
 
 
 def tone(d, k):
-    """Complex DFT amplitude of d at bin k (k may exceed N/2: it is folded)."""
+    """Complex DFT amplitude of d at bin k, folded."""
     n = len(d)
     k = k % n
     if k > n // 2:

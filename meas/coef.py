@@ -1,24 +1,10 @@
-"""Loop coefficients from the charge transfers of a kicked, loop-open resonator.
-
-After a reset and one kick (the v = -1 DAC level into int1), the transistor integrators are read
-once a clock at the end of phi1 (int1 holds, int2 has integrated). In full-scale units (x / Vfs):
-
-    X2[j]   = alpha X2[j-1] + c X1[j] + o2   int2: alpha = 1 - e2, its leak; c = Cc / Ci2
-    X1[j+1] = beta X1[j]   - g X2[j] + o1    int1: beta = 1 - e1; g = Cg / Ci1
-    X1[0]   = beta X1[-1]  - g X2[-1] + a_dac + o1    the kick (X1[-1], X2[-1]: the reset's residue)
-
-o1 and o2 are the steps that each OTA's input offset adds every clock (offset times the caps that
-swap between vcmi and the summing node, over the integrating cap): zero on the nominal netlist,
-several mV of full scale a clock with mismatch. Each integrator's three unknowns are solved by
-least squares over the first samples of the ring, which swing through zero alternately (X2 near 0
-where X1 is large), so g, the leaks and the offsets separate well.
-"""
+"""Loop coefficients from the charge transfers of a kicked, loop-open resonator."""
 import numpy as np
 
 T_CLK = 25e-9
-PHI1_RISE = 0.55e-9          # 50% rise of phi1 in clock n: PHI1_RISE + n T_CLK (benches/pins.inc)
-SAMPLE_IN_PHI1 = 11.0e-9     # read point: phi1 ends about 11.9 ns after it rises
-VFS = 0.5                    # full scale: vrefp - vrefn, V
+PHI1_RISE = 0.55e-9          # phi1's 50 % rise, clock 0
+SAMPLE_IN_PHI1 = 11.0e-9     # read point in phi1
+VFS = 0.5                    # vrefp - vrefn
 
 
 class MeasureError(ValueError):
@@ -42,24 +28,21 @@ def sample(t, y, clocks, offset=SAMPLE_IN_PHI1):
 
 
 def fit_ring(x1, x2, min_kick=0.05):
-    """Coefficients from one ring: x1, x2 hold the samples of clocks K, K+1, ..., K+J (K = kick).
-
-    Returns dict(a_dac, c, g, leak1, leak2, o1, o2). Raises on a dead ring (a kick below min_kick of full scale),
-    too few samples, or a ring that does not fit the two-integrator equations.
-    """
+    """dict(a_dac, c, g, leak1, leak2, o1, o2) from the samples of clocks K (the kick) to K+J."""
     x1 = np.asarray(x1, dtype=float)
     x2 = np.asarray(x2, dtype=float)
     if len(x1) != len(x2) or len(x1) < 6:
         raise MeasureError("at least six samples of each integrator are needed")
     if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
         raise MeasureError("non-finite sample")
-    k1, k2 = x1[1:], x2[1:]           # clocks K+1 ... K+J: X1[0..], X2[0..]
-    # int2: X2[j] = alpha X2[j-1] + c X1[j] + o2, j = 0..J-1 (X2[-1] = x2 at the kick clock)
+    k1, k2 = x1[1:], x2[1:]           # X1[0..], X2[0..]
+    # int2: X2[j] = alpha X2[j-1] + c X1[j] + o2
     a2 = np.column_stack([x2[:-1], k1, np.ones(len(k1))])
     (alpha, c, o2), res2, *_ = np.linalg.lstsq(a2, k2, rcond=None)
     # int1: X1[j+1] = beta X1[j] - g X2[j] + o1
     a1 = np.column_stack([k1[:-1], -k2[:-1], np.ones(len(k1) - 1)])
     (beta, g, o1), res1, *_ = np.linalg.lstsq(a1, k1[1:], rcond=None)
+    # the kick: X1[0] = beta X1[-1] - g X2[-1] + a_dac + o1
     a_dac = k1[0] - beta * x1[0] + g * x2[0] - o1
     if abs(a_dac) < min_kick:
         raise MeasureError(f"dead ring: the kick moved x1 by {a_dac:.4f} of full scale")

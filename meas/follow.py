@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Does a lowpass bitstream follow its input with the right sign, and how far do the integrators swing?
-
-The record (wrdata: header line, then rows) holds the time and the columns bs (the comparator's
-latch, 0 / vdd), cal_done (0 / vdd), u (the differential input, V), x1 and x2 (V). Clock n's phi1
-rises at 0.55 ns + n 25 ns. From the first clock with cal_done high (read 20 ns after the edge)
-plus a settling margin to the end of the record:
-
-    b[n]  = +1 / -1, the latch read 0.3 ns before edge n+1 (the decision of clock n)
-    u[n]  = the input at the end of phi1 of clock n (11.5 ns after edge n), where the summer samples it
-    follow = corr( moving_average_8(b), u )     (Pearson, over the same clocks)
-
-Prints follow (1 for a faithful bitstream, -1 for one of the wrong sign, near 0 for none), and the
-peak |x1|, |x2| and their larger. Exits non-zero, printing no figure, on a missing or garbled record,
-a circuit that never raised cal_done, a bitstream that does not toggle, or an integrator whose peak
-stays below --min-peak (the summer's direct input path makes a bitstream that follows the input
-with both integrators dead).
-
-    follow.py FILE --vdd 1.2 [--margin 8] [--prefix lp_] [--min-peak 0.1]
-"""
+"""Does a lowpass bitstream follow its input with the right sign, and how far do the integrators swing?"""
 import argparse
 import sys
 
@@ -62,7 +44,7 @@ def measure(rec, vdd, margin=8, min_peak=0.1):
         raise MeasureError("the bitstream does not toggle")
     u = np.interp(PHI1 + n * T_CLK + 11.5e-9, t, rec["u"])
     m = np.convolve(b, np.ones(AVERAGE) / AVERAGE, mode="valid")
-    uc = u[AVERAGE // 2: AVERAGE // 2 + len(m)]       # the average of b[i..i+7] is centred on i + 3.5
+    uc = u[AVERAGE // 2: AVERAGE // 2 + len(m)]       # average centred on i + 3.5
     if np.std(uc) == 0 or np.std(m) == 0:
         raise MeasureError("flat input or flat average")
     follow = float(np.corrcoef(m, uc)[0, 1])

@@ -17,7 +17,7 @@ def read(path):
 
 
 def measure(rec, vdd, change, margin=4, min_peak=0.1):
-    # cal_done read 20 ns after each phi1 edge; peaks from the re-rise plus margin to the end
+    # cal_done 20 ns after each edge
     t = rec["time"]
     n_all = np.arange(int((t[-1] - PHI1 - 20e-9) // T_CLK) + 1)
     done = np.interp(PHI1 + n_all * T_CLK + 20e-9, t, rec["cal_done"]) > vdd / 2

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Resonance frequency of a ringing resonator from its sampled output.
-
-The loop-open LDI resonator rings as a damped sinusoid, one sample a clock:
-
-    x[n] = A r^n cos(theta n + phi) + d,      f0 = theta fs / (2 pi)
-
-A two-pole linear prediction, x[n] = p1 x[n-1] + p2 x[n-2] + q (least squares), gives the first
-guess (r^2 = -p2, cos theta = p1 / (2 r)); a nonlinear least-squares fit of the five parameters
-refines it. The fit is refused (non-zero exit, no figure) when the record is short, garbled, or dead:
-a ring whose last amplitude is below --min-amp, or a fit that leaves more than 5% residual.
-
-    resfit.py FILE --fs 40e6 [--skip N] [--count N] [--min-amp V] [--name f0_hz]
-
-FILE holds one sample a line (the last field of a line is taken).
-"""
+"""Resonance frequency of a ringing resonator from its sampled output."""
 import argparse
 import sys
 
@@ -69,7 +55,7 @@ def fit(x, fs, min_amp=0.0):
     r0, th0 = prony2(x)
     k = np.arange(n)
     d0 = np.mean(x)
-    # amplitude and phase from a linear fit at the guessed r, theta
+    # amplitude and phase at the guessed r, theta
     basis = np.column_stack([r0 ** k * np.cos(th0 * k), r0 ** k * np.sin(th0 * k)])
     (ca, cb), *_ = np.linalg.lstsq(basis, x - d0, rcond=None)
     a0, ph0 = np.hypot(ca, cb), np.arctan2(-cb, ca)

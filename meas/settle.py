@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up time of the core from an ngspice wrdata record (the startup bench).
-
-    t_settle = last time a quantity lies outside its band about its final value, minus t_start
-
-Quantities (columns of the record, first column the time):
-  - the vdd current averaged over each clock period (bias currents and OTA currents together):
-    band +-1% of its final value (the mean of the last --final clocks);
-  - each further column (the OTA output common modes): the value averaged over each clock, band
-    +-10 mV of its final value.
-The figure is the worst (latest) of them. Usage:
-
-    settle.py FILE --t0 100e-9 --period 25e-9 [--phase 0.55e-9] [--final 8] [--min-current A]
-              [--level V --level-tol V] [--name settle_ns]
-
-Exits non-zero, printing no figure, on a missing or garbled record, a record too short to hold
-the final clocks, a quantity that never settles (still outside its band in the final clocks), or a
-dead circuit: a final current below --min-current in magnitude, or a further column whose final
-value lies farther than --level-tol from --level (an OTA that is off leaves its output common mode
-settled, but far from its working point).
-"""
+"""Start-up time of the core from an ngspice wrdata record (the startup bench)."""
 import argparse
 import sys
 

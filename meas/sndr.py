@@ -1,31 +1,11 @@
 #!/usr/bin/env python3
-"""SNDR of a modulator bitstream in a band about a centre frequency.
-
-    SNDR = 10 log10( P_signal / P_noise+distortion ),  both taken in the band fc +- bw/2
-
-The record is Hann-windowed; the signal is the largest bin in the band and its main lobe
-(+- `lobe` bins); every other bin in the band is noise and distortion. That largest bin must be the
-applied tone (--tone, within a bin), or no figure is printed: a spur or an idle tone larger than
-the tone is not a signal. Bins at DC are never in a band about fc > 0. Usage:
-
-    sndr.py FILE --fs 40e6 --fc 10e6 --bw 1e6 --tone 10.27e6 [--skip N] [--count N] [--name sndr_db]
-            [--clock-phase T0 (--threshold V | --vdd V)] [--min-peak V]
-
-FILE holds one sample a line (+1/-1, 1/0, or any number); the last field of a line is taken.
-With --clock-phase, FILE is instead a waveform (wrdata: a header line, then time and value): it is
-read at T0 + n / fs for n = 0, 1, ... and compared with --threshold, or half of --vdd (1 above,
-0 below); a read point within 10% of the swing from the threshold is refused (a bit not decided).
-With --min-peak, the waveform must also hold columns x1 and x2 (the integrators' differential
-outputs) and each must reach that peak over the clocks read, or no figure is printed: a loop with
-its integrators dead can still toggle the comparator through the summer's direct input path.
-Prints "NAME = value" and exits non-zero on a missing, short or garbled record.
-"""
+"""SNDR of a modulator bitstream in a band about a centre frequency."""
 import argparse
 import sys
 
 import numpy as np
 
-LOBE = 3  # the tone's bin and three on each side: Hann's leakage beyond is below -40 dBc off a bin
+LOBE = 3  # bins a side; Hann leakage beyond is under -40 dBc
 TONE_BINS = 1  # a tone between two bins peaks in one of them
 
 
@@ -52,9 +32,7 @@ def read_bits(path, skip=0, count=None):
 
 
 def sample_waveform(path, fs, t0, threshold, skip=0, count=None):
-    """Bits of a logic waveform read once a clock at t0 + n / fs, for n from skip on (count of them,
-    or to the end). A read point on an edge is refused; read points before skip (the start-up, where
-    the latch may sit at its initial level) are not read."""
+    """Bits of a logic waveform read at t0 + n / fs from n = skip on; a read on an edge is refused."""
     try:
         with open(path) as f:
             f.readline()
@@ -117,8 +95,7 @@ def peaks(path, t_from, t_to, names=("x1", "x2")):
 
 
 def sndr(x, fs, fc, bw, *, tone, lobe=LOBE):
-    """Return (sndr_db, signal bin frequency, in-band noise power) of the record x; the largest
-    in-band bin must lie within a bin of the applied tone."""
+    """(sndr_db, signal bin frequency, in-band noise power); the largest in-band bin must be the tone."""
     x = np.asarray(x, dtype=float)
     n = len(x)
     if n < 64:

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Spectrum plot of a whole-circuit bitstream (the README's and datasheet's main curve).
-
-Reads the latch waveform that the whole_typ bench writes, reads it once a clock as meas/sndr.py
-does, and plots the Hann-windowed spectrum in dBFS with the 1 MHz band about 10 MHz marked and the
-SNDR in the title. Usage:
-
-    spectrum.py BITS.txt --out docs/img/whole_typ_spectrum.png [--skip 80] [--count 1024] [--vdd 1.2]
-"""
+"""Spectrum plot of a whole-circuit bitstream (the README's and datasheet's main curve)."""
 import argparse
 import sys
 
@@ -42,7 +35,7 @@ def main(argv=None):
 
     w = np.hanning(len(x))
     spec = np.abs(np.fft.rfft(x * w)) ** 2
-    spec /= (np.sum(w) / 2) ** 2            # a full-scale sine (amplitude 1) reads 0 dBFS
+    spec /= (np.sum(w) / 2) ** 2            # full-scale sine at 0 dBFS
     f = np.arange(len(spec)) * FS / len(x)
     fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     ax.plot(f / 1e6, 10 * np.log10(spec + 1e-20), lw=0.7)

@@ -1,12 +1,3 @@
-"""Reading a whole-circuit run: the logic's windows and decisions, its sampling of the comparator,
-and the integrators' swing once the circuit converts.
-
-The record (wrdata, first column the time) holds x1 and x2 (differential, V), the comparator's bs,
-and the logic's outputs through their bridges (0 / vdd): v_seen, win_end, win_ok, cal_done, kick,
-t4..t0. Clock n's phi1 rises at PHI1_RISE + n T_CLK; the logic's outputs change just after that
-edge, so they are read 20 ns later, and the latch's bs is read 0.3 ns before the edge (the value
-that the logic samples there).
-"""
 import numpy as np
 
 T_CLK = 25e-9
@@ -73,8 +64,7 @@ def steps(wins):
 
 
 def decisions_matched(wins, model_windows, count=2):
-    """How many of the first `count` steps end in a valid window whose decision is the model's.
-    A hold counts only where the transistors' window was valid (the ringing was seen)."""
+    """How many of the first count steps end in a valid window with the model's decision."""
     ts = steps(wins)
     ms = steps([dict(step=w["k"], ok=w["valid"], decision=w["decision"]) for w in model_windows])
     matched = 0

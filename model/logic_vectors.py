@@ -1,17 +1,3 @@
-"""Vectors for the calibration logic's self-checking bench.
-
-A case (tests/cases/logic_cases.json) gives pin events, the comparator that answers the logic
-(the model's loop at an untrimmed error, a stuck or alternating comparator, or scripted windows)
-and hand-written expectations. simulate() runs the model's logic (CalLogic, the register mirror of
-rtl/leyra_cal.sv) against that comparator one line at a time; a line is one clock edge, or a
-moment with the clock stopped. write_vectors() writes the pins, the v driven and every output the
-model expects, one line each; rtl/tb_leyra_cal.sv drives the RTL from them and writes what the RTL
-gave. compare() and check() judge the RTL's trace: equal to the model at every line, and holding
-the case's own expectations, which come from the architecture's timing rules, not from the model.
-
-Vector line: ck rst_n en mode trim_preset v | trim cal_done cal rst kick mode_bp win_end win_ok v_seen
-"""
-
 from __future__ import annotations
 
 import json
@@ -26,7 +12,7 @@ from model.leyra_model import (CODE_MAX, EXPECTED_SIGNS, F_IF, FS, CalLogic, Coe
 PINS = ("rst_n", "en", "mode", "trim_preset")
 OUTS = ("trim", "cal_done", "cal", "rst", "kick", "mode_bp", "win_end", "win_ok", "v_seen")
 COLUMNS = ("ck",) + PINS + ("v",) + OUTS
-TONE_HZ = 10.02e6          # -6 dBFS tone on the input throughout (shorted in cal)
+TONE_HZ = 10.02e6          # -6 dBFS, shorted in cal
 TONE_FS = 0.5
 
 
@@ -34,7 +20,7 @@ class CaseError(ValueError):
     """A case or a trace that cannot be used."""
 
 
-# ---------------------------------------------------------------- comparators
+# COMPARATORS
 
 class Stuck:
     def __init__(self, value):
@@ -57,8 +43,7 @@ class Alternating:
 
 
 def window_with_changes(W: int, nch: int) -> list:
-    """+1 first, then the ideal + - - + pattern, its tail held or alternated to give exactly nch
-    sign changes between consecutive samples."""
+    """+1, then the ideal + - - + pattern, its tail held or alternated to exactly nch sign changes."""
     if not 0 <= nch <= W - 1:
         raise CaseError(f"{nch} sign changes impossible in {W} samples")
     ideal = [EXPECTED_SIGNS[j % 4] for j in range(W)]
@@ -73,8 +58,7 @@ def window_with_changes(W: int, nch: int) -> list:
 
 
 def scripted_window(spec: dict, T: int) -> list:
-    """One window's samples from a case: k (step, sets W), then flip (sample indices inverted from the
-    ideal pattern), changes (a sign-change count), first (-1 inverts sample 0)."""
+    """One window's samples from a case: k (step), changes, flip (indices inverted), first (-1 at 0)."""
     if "k" not in spec:
         raise CaseError("scripted window needs its step k")
     W = window_length(int(spec["k"]), T)
@@ -95,8 +79,7 @@ def scripted_window(spec: dict, T: int) -> list:
 
 
 class ScriptedRing:
-    """Answers each kick with a given window: after the kick in force in clock m, the strobe in
-    phi1 of m+1 is sample 0. Kicks beyond the list, and samples beyond a window, ring ideally."""
+    """Answers each kick with a given window; kicks beyond the list and samples beyond a window ring ideally."""
     def __init__(self, windows):
         self.windows = windows
         self.prev = Controls()
@@ -148,7 +131,7 @@ def make_comparator(spec: dict, T: int):
     raise CaseError(f"unknown comparator kind {kind!r}")
 
 
-# ---------------------------------------------------------------- cases
+# CASES
 
 def load_cases(path) -> dict:
     path = Path(path)
@@ -224,8 +207,7 @@ def write_vectors(lines: list, path) -> None:
 
 
 def read_trace(path, n_lines: int) -> list:
-    """The RTL's outputs, one line per vector line: line trim cal_done cal rst kick mode_bp win_end
-    win_ok v_seen (an unknown bit is written as x). Missing, short or garbled traces raise."""
+    """The RTL's outputs, one line per vector line; a missing, short or garbled trace raises."""
     path = Path(path)
     if not path.exists():
         raise CaseError(f"no RTL trace {path}")
@@ -242,7 +224,7 @@ def read_trace(path, n_lines: int) -> list:
     return out
 
 
-# ---------------------------------------------------------------- judging
+# JUDGING
 
 def compare(model_lines: list, rtl: list, limit: int = 3) -> list:
     """Lines where the RTL differs from the model (or is unknown)."""
@@ -312,7 +294,7 @@ def window_table(windows) -> str:
                      f"{'' if w.valid else ' invalid'}" for w in windows)
 
 
-if __name__ == "__main__":  # print the model's windows for every case
+if __name__ == "__main__":  # the model's windows, every case
     import sys
     data = load_cases(sys.argv[1] if len(sys.argv) > 1 else "tests/cases/logic_cases.json")
     for case in data["cases"]:

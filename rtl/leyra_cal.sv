@@ -1,58 +1,4 @@
 // LEYRA calibration and control logic.
-//
-// Follows LEYRA architecture, "Calibration and control", with the design review's fixes R1 (clocked
-// on phi1 rising), R2 (kick is the v = -1 DAC level, first ringing sample +1), R3 (windows
-// W_k = 20 * 2^k + 2 (T - 1), saturating codes), R6 (window validity, one retry, FAIL), R7 (state from
-// levels, en clears at once, trial and completed codes apart) and R9 (mode changes while enabled).
-//
-// Clocking: clk is phi1; everything changes on its rising edge and acts in the analog from the next
-// phi2. v is the comparator's SR latch, held since early phi2, so it is read without a synchroniser.
-// Latency: kick high in clock m (charge in phi2 of m), first ringing sample strobed at the end of phi1
-// of m+1, read at the edge of m+2.
-//
-// One search step (state sequence, one line per clock):
-//   S_RST  x2     integrators reset (rst = 1)
-//   S_KICK x1     kick = 1: one v = -1 DAC charge into int1, x1 = +a
-//   S_GAP  x1     the first ringing sample is strobed at the end of this phi1
-//   S_OBS  xW     edges r+4 .. r+3+W read samples j = 0 .. W-1 (j = 0 is taken on the S_GAP exit)
-//   S_LAST x1     the window's decision is made on the edge that leaves it (win_end high after it)
-// so a step lasts W + 4 clocks. Expected signs by slot j mod 4: + - - + (v = 1 is +1). Mismatches are
-// counted in slots {0,2} (m02) and {1,3} (m13). m02 - m13 >= T: resonance above fs/4, code down by
-// s_k; m13 - m02 >= T: code up by s_k; else hold. s_k = 8, 4, 2, 1, 1.
-// Window valid iff the first sample is +1 and the number of sign changes nch between consecutive
-// samples of the window obeys 4 * |2 nch - W| <= W (nch within W/2 +- W/8, integer rule; the model
-// in model/leyra_model.py uses the same). An invalid window makes no decision and the step is run
-// again once (the retry allowance is per step); a second invalid window of the same step ends the
-// search in FAIL (cal_done low, completed code kept).
-//
-// Controls by state: OFF, WAIT and FAIL hold the integrators in reset with cal = 1; the search keeps
-// cal = 1 throughout; the 2 reset clocks before converting and CONV have cal = 0. trim_preset acts at
-// the end of the wait (convert with the completed code), during a search (stop, convert with the
-// trial code, completed code unchanged) and in FAIL (convert with the completed code); in CONV it has
-// no effect. A mode change while enabled (synchronised mode differing from the acting mode) drops
-// cal_done and resets 2 clocks; into bandpass with trim_preset low it searches again, otherwise it
-// converts with the completed code. A search runs only in bandpass, so a change during a search is a
-// change to lowpass: the search ends with the completed code kept (this replaces the plan's "a change
-// during a search restarts it", which would kick a resonator whose g is near 0 and fail every window).
-// A search always starts from code 16; going down the steps add up to 16, so code 0 is reached
-// without saturating; going up, 16 + 16 saturates at 31.
-//
-// Timing from en (clock edges counted from the first edge that samples en high, edge 0): en
-// synchronised by edge 1, WAIT on edges 2..33, step 0 starts at edge 34; with T = 2 the search takes
-// 650 clocks, then 2 reset clocks: cal_done rises at edge 686 (17.2 us at 40 MHz). The second
-// decision is made at edge 106.
-//
-// Reset domains: rst_n (asynchronous, active low) resets everything, completed code 16, state OFF.
-// en low resets, asynchronously, the en synchroniser, the state machine, the trial code and the
-// analog controls (state OFF: cal = 1, rst = 1, kick = 0), but not the completed code, the mode and
-// trim_preset synchronisers or the acting mode, so the completed code survives power-down.
-// cal_done = (state == CONV) && en drops with en at once, even with the clock stopped.
-//
-// What was run: the self-checking bench (benches/logic.py: rtl/tb_leyra_cal.sv in Icarus against the
-// vectors of model/logic_vectors.py, 44 cases, all passing), a Verilator lint (-Wall, clean), a Yosys
-// synthesis read (read_slang, about 80 flops), the d_cosim build (make rtl) and one ngspice transient
-// through d_cosim and bridges (760 clocks, ring at +300 kHz and a mode change, outputs equal to the
-// model at every clock). Not run here: the OpenROAD flow and the whole-circuit benches.
 
 module leyra_cal #(
     parameter int T = 2  // decision threshold on m02 - m13 (R3: T = 2)
@@ -90,7 +36,7 @@ module leyra_cal #(
   localparam logic [4:0] CODE_MID = 5'd16;  // g = 2.0 nominal
   localparam int WAIT_CLOCKS = 32;
 
-  // ---- synchronisers (2 flops each) ----
+  // SYNCHRONISERS, TWO FLOPS EACH
   logic en_q1, en_q2;      // cleared by en low, so a wake-up always starts from OFF
   logic mode_q1, mode_q2;  // kept through power-down
   logic tp_q1, tp_q2;
@@ -108,7 +54,7 @@ module leyra_cal #(
   wire mode_s = mode_q2;
   wire tp_s   = tp_q2;
 
-  // ---- registers ----
+  // REGISTERS
   state_t     state, state_n;
   logic [5:0] cnt, cnt_n;          // WAIT and reset clocks
   logic [8:0] j, j_n;              // next sample index in the window (W <= 322)
@@ -124,7 +70,7 @@ module leyra_cal #(
   logic       win_end_n, win_ok_n;
   logic       cal_n, rst_n_o, kick_n;  // next analog controls
 
-  // ---- window arithmetic ----
+  // WINDOW ARITHMETIC
   function automatic logic [8:0] win_len(input logic [2:0] step);
     win_len = 9'((20 << step) + 2 * (T - 1));
   endfunction
@@ -161,7 +107,7 @@ module leyra_cal #(
     else            code_new = code_try;
   end
 
-  // ---- next state ----
+  // NEXT STATE
   always_comb begin
     state_n     = state;
     cnt_n       = cnt;
@@ -180,7 +126,7 @@ module leyra_cal #(
     win_ok_n    = 1'b0;
 
     if (state == OFF || state == WAIT) begin
-      bp_n = !mode_s;  // not converting: the acting mode follows the pin
+      bp_n = !mode_s;  // acting mode follows the pin
       if (state == OFF) begin
         if (en_s) begin
           state_n = WAIT;
@@ -203,9 +149,7 @@ module leyra_cal #(
         cnt_n = cnt + 6'd1;
       end
     end else if (bp == mode_s) begin
-      // Mode change while enabled (R9): drop cal_done, reset 2 clocks; into bandpass with no
-      // preset search again; otherwise convert with the completed code. A change during a search
-      // can only be to lowpass: the search ends and the completed code is kept.
+      // Mode change while enabled (R9). During a search it can only be to lowpass.
       bp_n = !mode_s;
       if (!mode_s && !tp_s) begin
         state_n    = S_RST;
@@ -221,7 +165,7 @@ module leyra_cal #(
       end
     end else if (tp_s && (state == S_RST || state == S_KICK || state == S_GAP ||
                           state == S_OBS || state == S_LAST)) begin
-      // Preset raised during a search: stop, convert with the trial code (completed code unchanged).
+      // preset during a search: convert with the trial code
       state_n   = C_RST;
       cnt_n     = '0;
       src_try_n = 1'b1;
@@ -285,14 +229,14 @@ module leyra_cal #(
       endcase
     end
 
-    // Analog controls of the next clock, registered so that they change once per edge.
+    // analog controls, registered: one change per edge
     cal_n   = !(state_n == C_RST || state_n == CONV);
     rst_n_o = (state_n == OFF || state_n == WAIT || state_n == S_RST ||
                state_n == FAIL || state_n == C_RST);
     kick_n  = (state_n == S_KICK);
   end
 
-  // en domain: cleared by rst_n or en low
+  // EN DOMAIN, CLEARED BY RST_N OR EN LOW
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) begin
       state    <= OFF;
@@ -331,7 +275,7 @@ module leyra_cal #(
     end
   end
 
-  // rst_n domain: survives power-down
+  // RST_N DOMAIN, SURVIVES POWER-DOWN
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code_done <= CODE_MID;

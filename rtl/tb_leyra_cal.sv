@@ -1,14 +1,4 @@
-// Self-checking bench of the LEYRA calibration logic (rtl/leyra_cal.sv), for Icarus (-g2012).
-//
-// +vec=FILE  vectors from model/logic_vectors.py, one line per step:
-//            ck rst_n en mode trim_preset v  trim cal_done cal rst kick mode_bp win_end win_ok v_seen
-// +out=FILE  the RTL's outputs, one line per step: index and the nine outputs (x for an unknown bit)
-//
-// Each step lasts 20 ns: pins and v change at its start (v is the comparator latch, held since the
-// previous phi2), the clock rises 5 ns later if ck = 1 (the phi1 edge) and falls at 15 ns, and the
-// outputs are compared at 20 ns with the model's. An unknown output counts as a mismatch (four-state
-// simulator). The bench prints "mismatches = N" and "lines = M", then "done"; a missing or garbled
-// vector file stops it with $fatal before "done".
+// Self-checking bench of the LEYRA calibration logic, for Icarus (-g2012).
 
 `timescale 1ns / 1ps
 

@@ -1,10 +1,4 @@
 // Reset bench of the LEYRA calibration logic: outputs after power-up and reset, for Icarus (-g2012).
-//
-// +en=B +mode=B +tp=B  the pins' levels, driven from time 0 and held
-// Every input is driven from time 0; rst_n is low for the first three clocks and high after. v
-// follows a fixed pseudo-random sequence. From the first clock edge on (rst_n still low) the outputs
-// are printed once a clock, 5 ns after the edge, as "out N trim cal_done cal rst kick mode_bp win_end
-// win_ok v_seen" in binary (x or z for an unknown bit); 80 clocks in all, then "done".
 
 `timescale 1ns / 1ps
 

@@ -1,5 +1,3 @@
-"""Tests of the flow bench's report readers (benches/flow.py)."""
-
 import os
 import sys
 import unittest

@@ -1,5 +1,3 @@
-"""Tests of the reset bench's output reader (benches/logic_reset.py)."""
-
 import os
 import sys
 import unittest

@@ -1,6 +1,3 @@
-"""Tests of the logic bench's own code: the vector writer, the trace reader, the judges
-(model/logic_vectors.py) and the command bench (benches/logic.py) refusing to run on bad input."""
-
 import json
 import os
 import shutil

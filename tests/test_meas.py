@@ -1,4 +1,3 @@
-"""Known-answer and garbled-input tests of the measurement scripts (meas/)."""
 import contextlib
 import io
 import os

@@ -1,5 +1,3 @@
-"""Tests of the finger merge of the extracted netlist (layout/pexmerge.py)."""
-
 import os
 import sys
 import unittest

@@ -28,7 +28,7 @@ schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
 Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` on a clean clone,
 `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
-(docs/datasheet.md) has more figures; what is not met or not built is in `signoff/pending`.
+(doc/datasheet.md) has more figures; what is not met or not built is in `signoff/pending`.
 
 | row | limit | figure | corners | bench | source |
 |---|---|---|---|---|---|
@@ -65,15 +65,15 @@ seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from a
 the search moves the code to 19 or 20. The model takes each trim bit's weight as measured on the
 extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
 
-![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the last CI run of 2026-12-21)](docs/img/whole_typ_spectrum.png)
+![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the last CI run of 2026-12-21)](doc/img/whole_typ_spectrum.png)
 
-![Integrator 1 as drawn (layout/int1.py, 335 x 385 um)](docs/img/int1_layout.png)
+![Integrator 1 as drawn (layout/int1.py, 335 x 385 um)](doc/img/int1_layout.png)
 
 ## Run it
 
 ```
 make venv all whole   # set up (Python packages from PyPI, the logic's co-simulation library built by Verilator, int1's layout),
-                      # then the main job: the whole circuit converting at tt, its SNDR, docs/img/whole_typ_spectrum.png
+                      # then the main job: the whole circuit converting at tt, its SNDR, doc/img/whole_typ_spectrum.png
 make test             # the tests: the project's own, then `signoff run` on each configuration in signoff/
 ```
 
@@ -100,7 +100,7 @@ logic's flow bench), Python 3 with numpy, scipy, matplotlib and gdstk (requireme
 | meas/ | measurement scripts (SNDR, resonance fit, coefficients, start-up, lowpass follow) |
 | char/ | sizing sweeps and the generated gm/ID, fT, delay and Ron tables |
 | signoff/ | the two sign-off configurations (the whole IP, leyra.toml; integrator 1 drawn, int1.toml), the locked limits (copies) and the pending list |
-| docs/ | datasheet, block conventions, review table, design notes, design checks with the crossed corners, plots |
+| doc/ | datasheet, block conventions, design review with its table of findings, design notes, design checks with the crossed corners, plots |
 | tests/ | unit tests, cases the project writes (tests/cases), known misses |
 
 ## Timing

@@ -67,7 +67,7 @@ each block.
     less, as a lag in proportion to frequency predicts. At fs/4 the third harmonic of a tone near
     10 MHz folds back into the band. Fix: the gate four times wider (24/0.5 and 32/0.13 um, 394 ohm
     worst at ss_cold, ron design check) with its NOR and inverter four times stronger. Result: see
-    the LEYRA review table, row R13 and the design checks.
+    LEYRA design review, R13, and the design checks.
 13. **Reset left a mismatch-sized residue** (LEYRA design review, D1). The reset bench (whole core
     in cal: a ring, then the search's 2-clock reset; x1 and x2 read at the kick clock) gave 0.085 to
     0.150 FS at tt over 3 mismatch samples, and 0.027 FS in x2 on the nominal netlist. Cause: with
@@ -172,7 +172,7 @@ each block.
 2. **A whole-core clock took 25 s of CPU** (gear, reltol 1e-4: 24 s; about 600 PSP devices at
    about 13 us an evaluation, 160 to 700 time points a clock). Fixes: trapezoidal integration,
    reltol 1e-3 and trtol 20 (7.4 s a clock on the rings; coefficients within 0.03% of gear's, see
-   the review table), and the cells reworked for fewer devices and fewer switching stages.
+   note 12), and the cells reworked for fewer devices and fewer switching stages.
 3. **ngspice drops trtol to 1 when XSPICE devices are present** (the bridges and the co-simulated
    logic): 18.7 s a clock in the whole deck. Fix: `.option xtrtol=20`: 9.7 s a clock.
 4. **The co-simulation library was not found in the whole bench** (`$ROOT` left in an included
@@ -305,7 +305,8 @@ each block.
     - layout/pexmerge.py merges the fingers of each device (same gate, bulk, model and length, the
       two channel nets in either order) into one with the summed width, ng the count and the
       summed junctions on each net, as an extractor's merge does, and counts parallel MIM units
-      with m; `make layout` runs it on Magic's netlist (`signoff extract`) and the configurations
+      with m (a unit with both plates on one net, a dummy, goes; wiring, ports and net names stay
+      as they are); `make layout` runs it on Magic's netlist (`signoff extract`) and the configurations
       sign off on it (`extracted =`): LVS match and the same 2934 fF of wiring;
     - KLU in every whole-core deck and in settle1 and settle2 (factorisation 15.3 to 5.2 s on the
       rings below).
