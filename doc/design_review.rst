@@ -7,7 +7,8 @@ run that covers it, with the row that holds it:
 - R1 to R14: the LEYRA design review of the architecture, each checked against the plan's
   equations;
 - D1 to D7: the same review of the first landing, each shown by simulating the landed cells; D8 was
-  found later, on the extracted int1;
+  found later, on the extracted int1; D9 by an independent reimplementation of the search, D10 by
+  the comparator's mismatch run;
 - S1, S2: a second reading of the plan and the specification (no simulation went into finding
   them).
 
@@ -82,8 +83,9 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
        lowpass g
      - whole_lp, every corner (lowpass_follow, lowpass_swing); the model's lowpass SNDR
        (sndr_lowpass, a stretch row)
-     - Correlation 0.945 to 0.958, peak x2 0.188 to 0.269 V; the model's lowpass SNDR **pending**
-       (model)
+     - Correlation 0.945 to 0.958, peak x2 0.188 to 0.269 V; the model's lowpass SNDR 47.1 to
+       47.3 dB against the stretch row's 50 dB (model; NTF poles through k1, k2 reach 48.6 dB:
+       LEYRA loop model, Lowpass)
    * - R6
      - "Nothing seen" read as on frequency: a stuck comparator, an undelivered kick or a dead ring
        held code 16, so whole_decisions could pass on a dead circuit; whole_overload and power
@@ -128,8 +130,10 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
      - medium
      - Budget of 8e-9 V^2 with the factors; Ci2 = Cc = 1 pF, Miller caps 0.5 pF (OTA 1) and 1.5 pF
        (OTA 2); SNDR target 57 dB at the lowest of three tones
-     - The model's referred noise from .noise and its SNDR at each tone (sndr_bandpass)
-     - **No test, pending**: comes with the full model (model, sndr_bandpass)
+     - The model's noise from .noise on each sampling network, an estimate (LEYRA loop model,
+       Noise), and its SNDR at three tones (model, sndr_bandpass)
+     - In-band thermal noise 1.4e-8 V^2 at tt (estimate), 1.7 times the budget; sndr_bandpass
+       met at every corner, MODEL_BP_RANGE (model)
    * - R11
      - CI time: at 1 to 2 s a whole-circuit clock, whole_typ took 18 to 37 min and resonance 70 to
        140 core-minutes
@@ -265,3 +269,24 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
        test_trim_bits_as_measured
      - Bits 1.27, 2.23, 4.14, 7.96, 16 LSB at tt, every step upward; model_agreement 0.20 to
        2.22 kHz, resonance 1.85 to 5.95 kHz at the four corners, 0.65 to 15.48 kHz over 10 samples
+   * - D9
+     - An independent reimplementation of the search agreed on every final code (800 random
+       searches, 2,889 grid cases) and found five slips in the model: the reset residue applied in
+       both phases (r^4 after a 2-clock reset), code 16 called g = 2.0 (it is 2.0048, +15 kHz), k2
+       following the coded g while the summer's caps are fixed, the lowpass g divided by a literal
+       0.5, and one a for both the input and the DAC
+     - medium
+     - All five mended in the model: one residue a reset clock; the summer's drawn weights (su,
+       s2) in the loop and the NTF; g_lp the drawn CL / Ci1; a and a_dac apart
+     - tests/test_model.py test_two_clock_reset_leaves_r_squared,
+       test_summer_weights_are_fixed_by_the_caps, test_lowpass_zero_at_in_band_optimum,
+       test_modulate_equals_loop_without_impairments; the logic bench
+     - Pass; the logic bench 0 failures
+   * - D10
+     - The comparator's offset, 3 sigma, is 3.73 and 6.02 mV in two samples of 16 draws at tt,
+       against the architecture's 5.1 mV (4 % of the kick at its input)
+     - medium
+     - None yet: needs a larger input pair. The loop model takes 6.0 mV
+     - comp_offset with 2 samples at tt (comparator_offset, **pending**); model (sndr_bandpass,
+       cal_time)
+     - Missed by one sample; the model meets sndr_bandpass and cal_time with it

@@ -1,32 +1,3 @@
-"""LEYRA loop model: the difference equations of the second-order CRFF modulator, its calibration
-ring and the notch search, clock by clock, as the calibration logic (rtl/leyra_cal.sv) runs it.
-
-Conventions are those of the LEYRA blocks page (Signs) and the LEYRA architecture (Loop, Phases,
-Calibration and control). Signals are in full-scale units (1 = 0.5 V differential):
-
-    x1[n+1] = (1 - e1) x1[n] + a (u[n] - v[n]) - g x2[n]     int1, delaying (phi1 samples, phi2 moves)
-    x2[n]   = (1 - e2) x2[n-1] + c x1[n]                     int2, non-delaying (phi1)
-    v[n]    = sign(ku u[n] + k1 x1[n] + k2 x2[n] + k1 offset)  strobed at the end of phi1
-    g       = g(code) = g_c0 + sum of the weights of the code's set bits (each measured)
-
-FIR noise transfer when a k1 = 1 and a k2 c = 1 - g c:  NTF = 1 - (2 - g c) z^-1 + z^-2.
-Notch, leak-free form: cos(2 pi f0 / fs) = 1 - g c / (2 (1 - e)); exact: the pole angle of the
-loop-open resonator with its leaks (resonator_matrix).
-
-Calibration (cal = 1): input shorted, loop open, comparator on x1 alone (v = sign(x1 + offset)).
-After a 2-clock reset the kick puts the v = -1 DAC level into int1 once: x1 = +a_dac. With g c = 2
-the comparator then reads + - - + + - - + ... (slots 0..3). A resonance above fs/4 flips slots 0
-and 2 first, below fs/4 slots 1 and 3. Each step k observes W_k = 20 * 2^k + 2 (T - 1) samples,
-counts mismatches per slot pair, and moves the trial code by s_k = 8, 4, 2, 1, 1 when the counts
-differ by T or more. CalLogic below is the logic's register-transfer mirror; Loop is the analog.
-
-What was run: tests/test_model.py (all pass but one listed miss: the search's worst residual over
--450..+450 kHz untrimmed with a 4% comparator offset is 19.57 kHz, against the plan's 19 kHz), and
-the logic bench (benches/logic.py), which holds the RTL to CalLogic clock by clock. On transistor
-coefficients the model runs inside the whole-circuit and resonance benches (row model_agreement).
-`python -m model.leyra_model` prints the scaled coefficients, three searches and the worst residual.
-"""
-
 from __future__ import annotations
 
 import math
@@ -39,7 +10,7 @@ from scipy.optimize import brentq
 
 FS = 40e6                 # clock, Hz
 F_IF = FS / 4             # bandpass centre, Hz
-CODE_MID = 16             # start code of the search, g = 2.0 nominal
+CODE_MID = 16             # search start; nominal g 2.0048 there (+15 kHz)
 CODE_MAX = 31
 T_DEFAULT = 2             # decision threshold (design review R3)
 WAIT_CLOCKS = 32          # bias and CMFB start-up after enable
@@ -62,22 +33,27 @@ def optimal_lowpass_gc(osr: float = 20.0) -> float:
 
 
 LEAK_MIN = -0.01                       # least per-clock leak taken as a measurement
+VFS = 0.5                              # full scale, V differential
+CAP_MATCH = 0.01                       # cap_cmim: sigma(dC/C) = 1 % / sqrt(area in um^2)
 
 
 @dataclass(frozen=True)
 class Coefficients:
     """Loop figures; the whole-circuit and resonance benches pass measured ones."""
-    a: float = 0.4                     # Cs1 / Ci1 = Cdac / Ci1
-    a_dac: float = 0.4                 # kick: one DAC charge into int1, full-scale units
+    a: float = 0.4                     # Cs1 / Ci1, input
+    a_dac: float = 0.4                 # Cdac / Ci1, DAC and kick
     g_c0: float = G_C0_NOM             # Cg / Ci1 at code 0
     g_bits: tuple = tuple(G_LSB_NOM * 2 ** b for b in range(5))   # weight of bits 0..4
     c_bp: float = 1.0                  # Cc / Ci2, bandpass
     c_lp: float = 0.5                  # Cc / Ci2, lowpass (part of Cc off)
-    g_lp: float = optimal_lowpass_gc() / 0.5   # small lowpass g, optimised zero for c_lp
+    g_lp: float = 0.016                # CL / Ci1 as drawn: g c 0.0080, optimum 0.0082
     leak1: float = 0.0                 # e1, int1 leak per clock (finite gain)
     leak2: float = 0.0                 # e2, int2 leak per clock
-    offset: float = 0.0                # comparator offset referred to x1, full-scale units
-    ku: float = 1.0                    # summer weight of u
+    offset: float = 0.0                # comparator offset referred to x1 in cal, FS
+    offset_conv: float = 0.0           # the same referred to x1 in conversion, FS
+    su: float = 0.4                    # summer u / x1 weight, Cu / C1
+    s2_bp: float = -1.0                # summer x2 / x1 weight, bandpass (C2A crossed)
+    s2_lp: float = 2.0                 # lowpass, (C2A + C2B) / C1
 
     def __post_init__(self):
         if not isinstance(self.g_bits, tuple) or len(self.g_bits) != 5:
@@ -86,7 +62,7 @@ class Coefficients:
             for x in (getattr(self, f.name) if f.name == "g_bits" else (getattr(self, f.name),)):
                 if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
                     raise ValueError(f"coefficient {f.name} = {x!r} is not a finite number")
-        for name in ("a", "a_dac", "g_c0", "c_bp", "c_lp", "ku"):
+        for name in ("a", "a_dac", "g_c0", "c_bp", "c_lp", "g_lp", "su"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"coefficient {name} must be positive")
         if min(self.g_bits) <= 0:
@@ -113,13 +89,17 @@ class Coefficients:
         """(g, c) in force for a mode and code."""
         return (self.g_of_code(code), self.c_bp) if mode_bp else (self.g_lp, self.c_lp)
 
+    def s2(self, mode_bp: bool) -> float:
+        return self.s2_bp if mode_bp else self.s2_lp
+
 
 def scaled_coefficients(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID) -> dict:
-    """Feedforward weights for a FIR NTF: a k1 = 1, a k2 c = 1 - g c."""
+    """Design weights for a FIR NTF: a k1 = 1, a k2 c = 1 - g c (the summer's drawn caps are
+    coef.su and coef.s2_*, which the loop uses)."""
     g, c = coef.loop(mode_bp, code)
     k1 = 1.0 / coef.a
     k2 = (1.0 - g * c) / (coef.a * c)
-    return dict(a=coef.a, g=g, c=c, ku=coef.ku, k1=k1, k2=k2, gc=g * c)
+    return dict(a=coef.a, g=g, c=c, ku=1.0, k1=k1, k2=k2, gc=g * c)
 
 
 # ---------------------------------------------------------------- resonator and notch
@@ -178,22 +158,27 @@ def leak_from_gain(gain_db: float, c_sum_over_ci: float) -> float:
 
 # ---------------------------------------------------------------- noise transfer
 
-def ntf(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, g: Optional[float] = None):
+def ntf(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, g: Optional[float] = None,
+        s2: Optional[float] = None):
     """NTF(z) = D(z) / (D(z) + N(z)) as (num, den), descending powers of z.
-    D(z) = det(zI - A) (its roots, the resonator poles, are the NTF zeros);
-    N(z) = a [(k1 + k2 c)(z - (1 - e2)) + k2 c (1 - e2)] from the feedforward summer.
-    g overrides the coded g (the k's are still scaled for the coded one)."""
-    s = scaled_coefficients(coef, mode_bp, code)
-    gg = s["g"] if g is None else g
-    c, k1, k2, a = s["c"], s["k1"], s["k2"], s["a"]
+    D(z) = det(zI - A), whose roots (the resonator poles) are the NTF zeros;
+    N(z) = a_dac [(k1 + k2 c)(z - (1 - e2)) + k2 c (1 - e2)], k1 = 1 / a_dac, k2 = s2 k1.
+    g overrides the coded g, s2 the summer's x2 weight."""
+    gg, c = coef.loop(mode_bp, code)
+    gg = gg if g is None else g
+    w2 = coef.s2(mode_bp) if s2 is None else s2
     A = resonator_matrix(gg, c, coef.leak1, coef.leak2)
     D = np.poly(A)
-    N = a * np.array([0.0, k1 + k2 * c, -(k1 + k2 * c) * (1 - coef.leak2) + k2 * c * (1 - coef.leak2)])
+    N = np.array([0.0, 1.0 + w2 * c, -(1.0 + w2 * c) * (1 - coef.leak2) + w2 * c * (1 - coef.leak2)])
     return D, D + N
 
 
 def ntf_zeros(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, g=None) -> np.ndarray:
     return np.roots(ntf(coef, mode_bp, code, g)[0])
+
+
+def ntf_poles(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, s2=None) -> np.ndarray:
+    return np.roots(ntf(coef, mode_bp, code, s2=s2)[1])
 
 
 # ---------------------------------------------------------------- analog loop, clock by clock
@@ -209,12 +194,12 @@ class Controls:
 
 
 class Loop:
-    """The modulator's analog part. clock(ctl, u): phi1 with the last clock's controls (int2
-    integrates, the comparator strobes at its end), then phi2 with this clock's (int1 moves).
-    The v returned is the latch the logic reads at the next phi1 edge. kick_sign = -1 models a
-    kick of the wrong polarity (the v = +1 level); reset_residue is the fraction of x1 and x2 that
-    one reset clock leaves (0: a full reset); reset_state (x1, x2) is what a reset leaves on a
-    mismatched die, as read at the kick clock (resonance bench), added to that fraction."""
+    """The modulator's analog part, clock by clock, for the search and mode changes.
+    clock(ctl, u): phi1 with the last clock's controls (int2 integrates, the comparator strobes at
+    its end), then phi2 with this clock's (int1 moves, or both integrators reset). The v returned
+    is the latch the logic reads at the next phi1 edge. kick_sign -1: a kick of the wrong polarity.
+    reset_residue: the fraction of x1 and x2 that one reset clock leaves; reset_state: what a reset
+    leaves on a mismatched die (x1, x2 at the kick clock), added to it."""
 
     def __init__(self, coef: Coefficients, kick_sign: int = +1, reset_residue: float = 0.0,
                  reset_state: tuple = (0.0, 0.0)):
@@ -234,20 +219,16 @@ class Loop:
 
     def clock(self, ctl: Controls, u: float = 0.0) -> int:
         cf, p = self.coef, self.prev
-        # phi1 (controls of the last clock)
+        # PHI1, LAST CLOCK'S CONTROLS
         _, c = cf.loop(bool(p.mode_bp), p.trim)
-        if p.rst:
-            self.x1 = self.residue * self.x1 + self.r1
-            self.x2 = self.residue * self.x2 + self.r2
-        else:
+        if not p.rst:
             self.x2 = (1.0 - cf.leak2) * self.x2 + c * self.x1
         if p.cal:
             y = self.x1 + cf.offset
         else:
-            s = scaled_coefficients(cf, bool(p.mode_bp), p.trim)
-            y = (cf.ku * u + s["k1"] * self.x1 + s["k2"] * self.x2) / s["k1"] + cf.offset
+            y = cf.su * u + self.x1 + cf.s2(bool(p.mode_bp)) * self.x2 + cf.offset_conv
         self.v = +1 if y > 0 else -1
-        # phi2 (controls of this clock)
+        # PHI2, THIS CLOCK'S CONTROLS
         g, _ = cf.loop(bool(ctl.mode_bp), ctl.trim)
         if ctl.rst:
             self.x1 = self.residue * self.x1 + self.r1
@@ -256,25 +237,143 @@ class Loop:
             self.x1 = (1.0 - cf.leak1) * self.x1 + (cf.a_dac * self.kick_sign if ctl.kick else 0.0) \
                 - g * self.x2
         else:
-            self.x1 = (1.0 - cf.leak1) * self.x1 + cf.a * (u - self.v) - g * self.x2
+            self.x1 = (1.0 - cf.leak1) * self.x1 + cf.a * u - cf.a_dac * self.v - g * self.x2
         self.prev = ctl
         return self.v
 
 
-def modulate(u: np.ndarray, coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID):
-    """Closed loop converting u (full-scale units); returns v (+-1) and the peaks of x1, x2."""
+# ---------------------------------------------------------------- conversion with impairments
+
+@dataclass(frozen=True)
+class Settling:
+    """One transfer's end error against its step: slewing at `slew` until within slew * tau of the
+    final value, then exponential with tau, for t ns. The default settles fully."""
+    slew: float = math.inf             # FS/ns
+    tau: float = 0.0                   # ns
+    t: float = 1.0                     # ns
+
+    def __post_init__(self):
+        if not (self.slew > 0 and self.tau >= 0 and self.t > 0) or math.isnan(self.tau):
+            raise ValueError(f"settling {self!r}: slew and t must be positive, tau not negative")
+
+    def error(self, step: float) -> float:
+        if self.tau == 0.0:
+            return 0.0
+        s = abs(step)
+        lin = self.slew * self.tau
+        if s <= lin:
+            return step * math.exp(-self.t / self.tau)
+        t_slew = s / self.slew - self.tau
+        if t_slew >= self.t:
+            return math.copysign(s - self.slew * self.t, step)
+        return math.copysign(lin * math.exp(-(self.t - t_slew) / self.tau), step)
+
+
+@dataclass(frozen=True)
+class Impairments:
+    """What the block benches add to the loop in conversion; noise is per clock, rms, FS."""
+    settle1: Settling = Settling()
+    settle2: Settling = Settling()
+    n_in: float = 0.0                  # input sampling network, referred to u
+    n_x1: float = 0.0                  # int1's phase-2 transfer
+    n_x2: float = 0.0                  # int2's phase-1 transfer
+    h3: float = 0.0                    # input branch: u + h3 u^3
+    seed: int = 1
+
+    def __post_init__(self):
+        for name in ("n_in", "n_x1", "n_x2", "h3"):
+            x = getattr(self, name)
+            if not (isinstance(x, numbers.Real) and math.isfinite(x)):
+                raise ValueError(f"impairment {name} = {x!r} is not a finite number")
+        if min(self.n_in, self.n_x1, self.n_x2) < 0:
+            raise ValueError("noise must not be negative")
+
+
+def modulate(u: np.ndarray, coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID,
+             imp: Optional[Impairments] = None):
+    """Closed loop converting u (FS); returns v (+-1) and the peaks of x1, x2. Loop's conversion
+    equations, with each transfer's settling error, the sampled noise and the branch's cubic."""
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or not np.all(np.isfinite(u)):
         raise ValueError("u must be a finite 1-D sequence")
-    lp = Loop(coef)
-    ctl = Controls(cal=0, rst=0, kick=0, mode_bp=int(mode_bp), trim=code)
-    lp.prev = ctl
-    v = np.empty(len(u), dtype=int)
-    p1 = p2 = 0.0
-    for n, un in enumerate(u):
-        v[n] = lp.clock(ctl, un)
-        p1, p2 = max(p1, abs(lp.x1)), max(p2, abs(lp.x2))
+    imp = imp or Impairments()
+    g, c = coef.loop(mode_bp, code)
+    a, ad, e1, e2 = coef.a, coef.a_dac, coef.leak1, coef.leak2
+    su, s2, off = coef.su, coef.s2(mode_bp), coef.offset_conv
+    rng = np.random.default_rng(imp.seed)
+    n = len(u)
+    nin = rng.normal(0.0, imp.n_in, n) if imp.n_in else np.zeros(n)
+    nx1 = rng.normal(0.0, imp.n_x1, n) if imp.n_x1 else np.zeros(n)
+    nx2 = rng.normal(0.0, imp.n_x2, n) if imp.n_x2 else np.zeros(n)
+    ue = u + imp.h3 * u ** 3 + nin
+    err1, err2 = imp.settle1.error, imp.settle2.error
+    x1 = x2 = p1 = p2 = 0.0
+    v = np.empty(n, dtype=int)
+    for k in range(n):
+        d2 = c * x1 - e2 * x2
+        x2 += d2 - err2(d2) + nx2[k]
+        vk = 1 if su * u[k] + x1 + s2 * x2 + off > 0 else -1
+        d1 = a * ue[k] - ad * vk - g * x2 - e1 * x1
+        x1 += d1 - err1(d1) + nx1[k]
+        v[k] = vk
+        p1, p2 = max(p1, abs(x1)), max(p2, abs(x2))
     return v, p1, p2
+
+
+def with_mismatch(coef: Coefficients, areas: dict, rng) -> Coefficients:
+    """Capacitor ratios with one draw of the kit's mismatch: each group's error per side, sigma
+    CAP_MATCH / sqrt(area um^2), the differential ratio taking the mean of its two sides.
+    areas: Ci1 Cs1 Cdac Cg0 CL bit0..bit4 Ci2 Cca Ccb Cu C1 C2A C2B, um^2 a side."""
+    need = ("Ci1", "Cs1", "Cdac", "Cg0", "CL", "Ci2", "Cca", "Ccb", "Cu", "C1", "C2A", "C2B") \
+        + tuple(f"bit{b}" for b in range(5))
+    missing = [k for k in need if k not in areas]
+    if missing:
+        raise ValueError(f"no drawn area for {missing}")
+    e = {}
+    for k in need:
+        A = areas[k]
+        if not (isinstance(A, numbers.Real) and A > 0 and math.isfinite(A)):
+            raise ValueError(f"area of {k} = {A!r}")
+        e[k] = float(np.mean(rng.normal(0.0, CAP_MATCH / math.sqrt(A), 2)))
+    r = lambda num, den: (1.0 + num) / (1.0 + den)
+    return replace(
+        coef,
+        a=coef.a * r(e["Cs1"], e["Ci1"]),
+        a_dac=coef.a_dac * r(e["Cdac"], e["Ci1"]),
+        g_c0=coef.g_c0 * r(e["Cg0"], e["Ci1"]),
+        g_bits=tuple(w * r(e[f"bit{b}"], e["Ci1"]) for b, w in enumerate(coef.g_bits)),
+        g_lp=coef.g_lp * r(e["CL"], e["Ci1"]),
+        c_bp=coef.c_bp * r((e["Cca"] + e["Ccb"]) / 2, e["Ci2"]),
+        c_lp=coef.c_lp * r(e["Cca"], e["Ci2"]),
+        su=coef.su * r(e["Cu"], e["C1"]),
+        s2_bp=coef.s2_bp * r(e["C2A"], e["C1"]),
+        s2_lp=coef.s2_lp * r((e["C2A"] + e["C2B"]) / 2, e["C1"]))
+
+
+def tone(bin_: int, n: int, amp: float = 0.5) -> np.ndarray:
+    """A coherent tone, amp of full scale (0.5: -6 dBFS), at bin_ of an n-point record."""
+    return amp * np.sin(2.0 * math.pi * bin_ * np.arange(n) / n)
+
+
+def sndr_db(v, bin_: int, band: tuple, lobe: int = 3) -> float:
+    """SNDR of a bitstream, Hann window: the tone's bin and `lobe` each side against every other bin
+    in band (first and last bin, inclusive)."""
+    v = np.asarray(v, dtype=float)
+    lo, hi = band
+    if not (0 < lo <= bin_ - lobe and bin_ + lobe <= hi < len(v) // 2):
+        raise ValueError(f"tone bin {bin_} and band {band} do not fit a {len(v)}-point record")
+    P = np.abs(np.fft.rfft((v - v.mean()) * np.hanning(len(v)))) ** 2
+    sig = P[bin_ - lobe:bin_ + lobe + 1].sum()
+    noise = P[lo:hi + 1].sum() - sig
+    if noise <= 0 or sig <= 0:
+        raise ValueError("no noise or no signal in the band")
+    return 10.0 * math.log10(sig / noise)
+
+
+def band_bins(fc: float, bw: float, n: int, fs: float = FS) -> tuple:
+    """First and last bin of fc +- bw / 2 in an n-point record (at least bin 2: Hann's DC lobe)."""
+    lo = max(2, int(math.ceil((fc - bw / 2) * n / fs)))
+    return lo, int(math.floor((fc + bw / 2) * n / fs))
 
 
 # ---------------------------------------------------------------- the window rule
@@ -563,6 +662,28 @@ def _main():
     res, df, off, code = worst_residual(leaky, range(-450, 451, 5), (0.0, 0.04, -0.04))
     print(f"  worst residual, untrimmed -450..+450 kHz in 5 kHz steps, 70 dB, offset 0 / +-4% of the kick:"
           f" {res/1e3:+.2f} kHz at {df:+d} kHz, offset {off:+.2f}, code {code}")
+    print("  lowpass, -6 dBFS, lowest SNDR of three tones in 1 MHz (32768 clocks, leaks from 70 dB),"
+          " against the summer's weights; drawn: su 0.4, s2 2.0")
+    for sndr, su, s2, p1, p2 in lowpass_study(leaky):
+        print(f"    su {su:.1f}  s2 {s2:.1f}: {sndr:5.1f} dB  peaks x1 {p1:.2f} x2 {p2:.2f} FS")
+
+
+def lowpass_study(coef: Coefficients, su_grid=(0.2, 0.4, 0.8), s2_grid=(1.0, 1.5, 2.0, 3.0),
+                  bins=(83, 205, 271), n: int = 32768):
+    """Lowest SNDR over three tones in 1 MHz, lowpass at -6 dBFS, for each pair of summer weights:
+    the NTF poles move with k2 / k1 and the quantiser's gain with ku / k1. Returns rows
+    (sndr_db, su, s2, peak x1, peak x2), best first."""
+    band = band_bins(0.5e6, 1e6, n)
+    rows = []
+    for su in su_grid:
+        for s2 in s2_grid:
+            cf = replace(coef, su=su, s2_lp=s2)
+            worst, p1, p2 = math.inf, 0.0, 0.0
+            for b in bins:
+                v, q1, q2 = modulate(tone(b, n), cf, False, 0)
+                worst, p1, p2 = min(worst, sndr_db(v, b, band)), max(p1, q1), max(p2, q2)
+            rows.append((worst, su, s2, p1, p2))
+    return sorted(rows, reverse=True)
 
 
 def worst_residual(base: Coefficients, errors_khz, offsets_of_kick=(0.0,), T: int = T_DEFAULT):

@@ -11,9 +11,11 @@ from dataclasses import replace
 import numpy as np
 
 from model.leyra_model import (CODE_MID, EXPECTED_SIGNS, F_IF, FS, CalLogic, Coefficients, Controls,
-                               Loop, expected_decisions, f0_exact, f0_leak_free, judge_window,
-                               leak_from_gain, modulate, ntf, ntf_zeros, resonance_hz,
-                               scaled_coefficients, search, window_length, with_untrimmed_error)
+                               Impairments, Loop, Settling, band_bins, expected_decisions, f0_exact,
+                               f0_leak_free, judge_window, leak_from_gain, modulate, ntf, ntf_poles,
+                               ntf_zeros, optimal_lowpass_gc, resonance_hz, scaled_coefficients,
+                               search, sndr_db, tone, window_length, with_mismatch,
+                               with_untrimmed_error)
 
 # g = 2.000 exactly at code 16, LSB 0.0103: the plan's start point
 EXACT = Coefficients(g_c0=2.0 - 16 * 0.0103, g_bits=tuple(0.0103 * 2 ** b for b in range(5)))
@@ -53,9 +55,11 @@ class TestNoiseTransfer(unittest.TestCase):
         self.assertGreater(lp["k2"], 0)
 
     def test_lowpass_zero_at_in_band_optimum(self):
-        z = ntf_zeros(EXACT, False)
-        f = np.max(np.angle(z)) * FS / (2 * math.pi)
+        opt = replace(EXACT, g_lp=optimal_lowpass_gc() / EXACT.c_lp)
+        f = np.max(np.angle(ntf_zeros(opt, False))) * FS / (2 * math.pi)
         self.assertAlmostEqual(f / 1e3, 1e3 / math.sqrt(3), delta=1.0)   # 577 kHz for OSR 20
+        drawn = np.max(np.angle(ntf_zeros(EXACT, False))) * FS / (2 * math.pi)
+        self.assertAlmostEqual(drawn / 1e3, 569.6, delta=1.0)             # CL 8 fF / Ci1 500 fF
 
     def test_bandpass_loop_shapes_noise_out_of_band(self):
         n = np.arange(16384)
@@ -195,6 +199,16 @@ class TestSearch(unittest.TestCase):
             cf = with_untrimmed_error(df, LEAKY)
             self.assertEqual(search(cf, reset_residue=0.3).final_code, search(cf).final_code)
 
+    def test_two_clock_reset_leaves_r_squared(self):
+        lp = Loop(LEAKY, reset_residue=0.5)
+        lp.x1, lp.x2 = 0.4, -0.2
+        lp.prev = Controls(cal=1, rst=0)
+        lp.clock(Controls(cal=1, rst=1))
+        lp.clock(Controls(cal=1, rst=1))
+        x2_after_phi1 = -0.2 * (1 - LEAKY.leak2) + LEAKY.c_bp * 0.4   # the first clock's phi1 still integrates
+        self.assertAlmostEqual(lp.x1, 0.4 * 0.25, places=12)
+        self.assertAlmostEqual(lp.x2, x2_after_phi1 * 0.25, places=12)
+
     def test_reset_state(self):
         # a reset leaves (x1, x2); the kick then gives x1 = (1 - e1) x1 + a_dac - g x2
         cf = LEAKY
@@ -266,6 +280,87 @@ class TestGarbledInput(unittest.TestCase):
             CalLogic().edge(2)
         with self.assertRaises(ValueError):
             modulate(np.array([0.0, float("nan")]), Coefficients())
+
+
+AREAS = dict(Ci1=325.7, Cs1=130.3, Cdac=130.3, Cg0=694.9, CL=5.1, Ci2=664.1, Cca=331.2, Ccb=331.2,
+             Cu=26.1, C1=65.8, C2A=65.8, C2B=65.8, bit0=3.24, bit1=6.48, bit2=12.96, bit3=25.92, bit4=51.84)
+
+
+class TestConversion(unittest.TestCase):
+    N = 65536
+
+    def test_known_sndr_through_the_model(self):
+        # input noise far above the shaped quantisation noise: in-band SNDR = P_tone / (sigma^2 / OSR)
+        # = 0.125 / (0.05^2 / 200) = 40.0 dB at every tone; sigma 0.1 would give 34 dB
+        band = band_bins(10e6, 100e3, self.N)
+        for b in (16343, 16447):
+            v, _, _ = modulate(tone(b, self.N), EXACT, True, CODE_MID, Impairments(n_in=0.05, seed=3))
+            self.assertAlmostEqual(sndr_db(v, b, band), 40.0, delta=0.6)
+
+    def test_ideal_loop_sndr(self):
+        band = band_bins(10e6, 100e3, self.N)
+        v, p1, p2 = modulate(tone(16401, self.N), EXACT, True, CODE_MID)
+        self.assertGreater(sndr_db(v, 16401, band), 58.0)
+        self.assertLess(sndr_db(v, 16401, band), 66.0)
+        self.assertAlmostEqual(p2, 0.4, delta=0.05)              # x2 about a of full scale
+
+    def test_leak_costs_sndr(self):
+        band = band_bins(10e6, 100e3, self.N)
+        v0, _, _ = modulate(tone(16401, self.N), EXACT, True, CODE_MID)
+        v1, _, _ = modulate(tone(16401, self.N), replace(EXACT, leak1=0.01, leak2=0.01), True, CODE_MID)
+        self.assertGreater(sndr_db(v0, 16401, band) - sndr_db(v1, 16401, band), 6.0)
+
+    def test_modulate_equals_loop_without_impairments(self):
+        cf = replace(LEAKY, a=0.41, offset_conv=0.01)
+        u = tone(16401, 2000)
+        v, _, _ = modulate(u, cf, True, 18)
+        lp = Loop(cf)
+        ctl = Controls(cal=0, rst=0, kick=0, mode_bp=1, trim=18)
+        lp.prev = ctl
+        self.assertEqual(list(v), [lp.clock(ctl, x) for x in u])
+
+    def test_summer_weights_are_fixed_by_the_caps(self):
+        # the summer's x2 weight stays at its drawn -1 whatever code is in force: the NTF poles move
+        z16 = ntf(EXACT, True, CODE_MID)[1]
+        self.assertTrue(np.allclose(z16, [1, 0, 0]))
+        p = ntf_poles(EXACT, True, 31)
+        self.assertGreater(np.max(np.abs(p)), 0.1)
+
+    def test_settling_error(self):
+        s = Settling(slew=0.5, tau=1.0, t=8.0)
+        self.assertAlmostEqual(s.error(0.2), 0.2 * math.exp(-8.0), places=15)     # linear
+        self.assertAlmostEqual(s.error(-0.2), -0.2 * math.exp(-8.0), places=15)
+        # 1.4 FS slews 1.4 / 0.5 - 1 = 1.8 ns, then 6.2 ns of tau from 0.5 FS
+        self.assertAlmostEqual(s.error(1.4), 0.5 * math.exp(-6.2), places=15)
+        self.assertAlmostEqual(s.error(0.5), 0.5 * math.exp(-8.0), places=15)      # the two meet
+        self.assertAlmostEqual(s.error(5.0), 5.0 - 4.0, places=12)                 # still slewing
+        self.assertEqual(Settling().error(1.0), 0.0)
+        with self.assertRaises(ValueError):
+            Settling(slew=-1.0, tau=1.0, t=8.0)
+
+    def test_mismatch_draw(self):
+        rng = np.random.default_rng(5)
+        cf = with_mismatch(EXACT, AREAS, rng)
+        self.assertNotEqual(cf.a, EXACT.a)
+        self.assertAlmostEqual(cf.a, EXACT.a, delta=5 * 0.01 / math.sqrt(130.3) * 0.4 * 1.5)
+        # a 1 um^2 unit against a huge Ci1: the bit's sigma is 1 % / sqrt(2) (two sides averaged)
+        big = dict(AREAS, Ci1=1e12)
+        d = [with_mismatch(EXACT, dict(big, bit0=1.0), np.random.default_rng(s)).g_bits[0] / EXACT.g_bits[0] - 1
+             for s in range(400)]
+        self.assertAlmostEqual(float(np.std(d)), 0.01 / math.sqrt(2), delta=0.0012)
+        with self.assertRaises(ValueError):
+            with_mismatch(EXACT, {k: v for k, v in AREAS.items() if k != "Cu"}, rng)
+        with self.assertRaises(ValueError):
+            with_mismatch(EXACT, dict(AREAS, Cu=-1.0), rng)
+
+    def test_sndr_band_checks(self):
+        v = np.sign(tone(100, 1024) + 1e-3)
+        with self.assertRaises(ValueError):
+            sndr_db(v, 100, (0, 200))
+        with self.assertRaises(ValueError):
+            sndr_db(v, 100, (98, 200))
+        with self.assertRaises(ValueError):
+            Impairments(n_in=float("nan"))
 
 
 if __name__ == "__main__":

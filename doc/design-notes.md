@@ -161,6 +161,25 @@ each block.
    ring that grows very slightly). Cause: the model took a leak to come from finite gain alone.
    Fix: a measured leak down to -1 % a clock is taken as measured; below that is refused.
 
+6. **The model bench imported itself.** As benches/model.py, with benches/ first on the path,
+   `from model.leyra_model import ...` found the bench and not the model package. Fix: the bench
+   is benches/loop_model.py.
+7. **The model bench's copy of settle1 found no operating point at ss_cold** ("timestep too small,
+   trouble with node vcm"; tt ran). Cause: the deck's .ic names OTA 1's CMFB control node
+   xi1.xota.vctl; in the extracted int1 it is xi1.xota_vctl. The sign-off tool renames it in a
+   plain deck, not in a command bench's own deck, so that .ic reached nothing. Fix: the bench
+   renames it the same way (the prefix that the block benches use for OTA 1).
+8. **Under the planted int2 fault the model bench stopped before the model ran**: the settle copies
+   print t_ns only for their nominal step, and the bench required it. Fix: the fit takes the
+   waveform at any step; the deck's t_ns is printed beside it when there is one.
+9. **The settle decks took 5 min each in the model bench at tt**: their .tran step of 10 ps also
+   caps every time step. Fix: the copies take a 100 ps maximum step (1.5 min each); the deck's own
+   t_ns came out 7.62 ns against 7.64 ns at tt.
+10. **A corner run draws no mismatch**, so the model bench cannot draw the comparator's offset.
+    Fix: the comp_offset bench (16 comparators, each its own draw) runs with samples at tt, and the
+    model takes its 3 sigma beside the systematic offset that it measures at its corner (LEYRA loop
+    model, Comparator offset).
+
 ## Whole circuit and benches
 
 1. **The whole core's operating point failed** (timestep too small, NaN node voltages), although
