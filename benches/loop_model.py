@@ -166,7 +166,8 @@ def main():
     imp0 = Impairments(
         settle1=Settling(s1["slew_fs_per_ns"], s1["tau_ns"], s1["t_ns"]),
         settle2=Settling(s2["slew_fs_per_ns"], s2["tau_ns"], s2["t_ns"]),
-        n_in=nz["n_in_fs_est"], n_x1=nz["n_x1_fs_est"], n_x2=nz["n_x2_fs_est"], h3=br["h3"])
+        n_in=nz["n_in_fs_est"], n_x1=nz["n_x1_fs_est"], n_x2=nz["n_x2_fs_est"], h3=br["h3"],
+        swing=float(sr.env("SIGNOFF_VDD")) / VFS)    # each output within the rails
 
     runs_bp, runs_lp = [], []
     cal_us, failed = 0.0, 0

@@ -133,7 +133,7 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
      - The model's noise from .noise on each sampling network, an estimate (LEYRA loop model,
        Noise), and its SNDR at three tones (model, sndr_bandpass)
      - In-band thermal noise 1.4e-8 V^2 at tt (estimate), 1.7 times the budget; sndr_bandpass
-       met at every corner, MODEL_BP_RANGE (model)
+       met at every corner, 56.02 to 57.29 dB (model)
    * - R11
      - CI time: at 1 to 2 s a whole-circuit clock, whole_typ took 18 to 37 min and resonance 70 to
        140 core-minutes

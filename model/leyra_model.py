@@ -278,6 +278,7 @@ class Impairments:
     n_x1: float = 0.0                  # int1's phase-2 transfer
     n_x2: float = 0.0                  # int2's phase-1 transfer
     h3: float = 0.0                    # input branch: u + h3 u^3
+    swing: float = math.inf            # integrator outputs clip here, FS
     seed: int = 1
 
     def __post_init__(self):
@@ -287,6 +288,8 @@ class Impairments:
                 raise ValueError(f"impairment {name} = {x!r} is not a finite number")
         if min(self.n_in, self.n_x1, self.n_x2) < 0:
             raise ValueError("noise must not be negative")
+        if not self.swing > 0:
+            raise ValueError("swing must be positive")
 
 
 def modulate(u: np.ndarray, coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID,
@@ -307,14 +310,15 @@ def modulate(u: np.ndarray, coef: Coefficients, mode_bp: bool = True, code: int 
     nx2 = rng.normal(0.0, imp.n_x2, n) if imp.n_x2 else np.zeros(n)
     ue = u + imp.h3 * u ** 3 + nin
     err1, err2 = imp.settle1.error, imp.settle2.error
+    lim = imp.swing
     x1 = x2 = p1 = p2 = 0.0
     v = np.empty(n, dtype=int)
     for k in range(n):
         d2 = c * x1 - e2 * x2
-        x2 += d2 - err2(d2) + nx2[k]
+        x2 = min(lim, max(-lim, x2 + d2 - err2(d2) + nx2[k]))
         vk = 1 if su * u[k] + x1 + s2 * x2 + off > 0 else -1
         d1 = a * ue[k] - ad * vk - g * x2 - e1 * x1
-        x1 += d1 - err1(d1) + nx1[k]
+        x1 = min(lim, max(-lim, x1 + d1 - err1(d1) + nx1[k]))
         v[k] = vk
         p1, p2 = max(p1, abs(x1)), max(p2, abs(x2))
     return v, p1, p2

@@ -310,6 +310,22 @@ class TestConversion(unittest.TestCase):
         v1, _, _ = modulate(tone(16401, self.N), replace(EXACT, leak1=0.01, leak2=0.01), True, CODE_MID)
         self.assertGreater(sndr_db(v0, 16401, band) - sndr_db(v1, 16401, band), 6.0)
 
+    def test_summer_sign_leaves_the_notch(self):
+        # x2 fed forward with the lowpass sign in bandpass: the NTF's zeros are the resonator's,
+        # so the in-band SNDR stays (LEYRA design notes, Calibration logic and model 12)
+        band = band_bins(10e6, 100e3, self.N)
+        v, _, _ = modulate(tone(16401, self.N), replace(EXACT, s2_bp=+1.0), True, CODE_MID)
+        self.assertGreater(sndr_db(v, 16401, band), 50.0)
+
+    def test_swing_clips(self):
+        # x1 peaks near 0.8 FS at -6 dBFS; a 0.5 FS swing must clip it there
+        _, q1, _ = modulate(tone(16401, 4096), EXACT, True, CODE_MID)
+        self.assertGreater(q1, 0.7)
+        _, p1, p2 = modulate(tone(16401, 4096), EXACT, True, CODE_MID, Impairments(swing=0.5))
+        self.assertAlmostEqual(max(p1, p2), 0.5, places=12)
+        with self.assertRaises(ValueError):
+            Impairments(swing=0.0)
+
     def test_modulate_equals_loop_without_impairments(self):
         cf = replace(LEAKY, a=0.41, offset_conv=0.01)
         u = tone(16401, 2000)

@@ -28,7 +28,7 @@ schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
 Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` on a clean clone,
 `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
-(doc/datasheet.md) has more figures; what is not met or not built is in `signoff/pending`.
+(LEYRA datasheet) has more figures; what is not met or not built is in `signoff/pending`.
 
 | row | limit | figure | corners | bench | source |
 |---|---|---|---|---|---|
@@ -54,7 +54,10 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.326 to 0.391 V | all four | whole_lp | extracted |
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
 | mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
-| cal_time, sndr_bandpass, sndr_lowpass | 40 us, 55 dB, 50 dB | not built (model rows) | | | pending |
+| sndr_bandpass: SNDR in 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | >= 55 dB | 57.29 / 56.02 / 56.98 / 56.81 dB (tt / ss_cold / ss_hot / ff_hot) | all four | model | model, block parameters at each corner (int1 extracted) |
+| cal_time: enable to cal_done | <= 40 us | 17.175 us | all four | model | model |
+| sndr_lowpass (stretch): the same in lowpass, 1 MHz | >= 50 dB | 47.10 to 47.27 dB: **missed**, a stretch row (48.6 dB with the NTF poles moved through k1, k2) | all four | model | model |
+| comparator_offset (own row): comparator offset, 3 sigma over 16 draws a sample | <= 5.1 mV | 3.73 / 6.02 mV: **missed** in one of two samples, pending | tt, 2 samples | comp_offset | schematic |
 | logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL |
 | flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics |
 
@@ -67,7 +70,17 @@ extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
 
 ![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the last CI run of 2026-12-21)](doc/img/whole_typ_spectrum.png)
 
+![Bandpass spectrum of the loop model at tt, block parameters from the same run (model bench)](doc/img/model_bp_spectrum.png)
+
 ![Integrator 1 as drawn (layout/int1.py, 335 x 385 um)](doc/img/int1_layout.png)
+
+The loop model (LEYRA loop model) runs the loop's difference equations with what the blocks do at each
+corner: the rings' coefficients and leaks, each transfer's settling error from the settle decks'
+waveforms, the summer's weights, the comparator's offset, the sampled noise (an estimate from
+.noise) and the input branch's third harmonic, with capacitor mismatch drawn on the drawn areas.
+Its lowest bandpass figure sits at 10.010 MHz at every corner, where the branch's third harmonic
+folds into the band. The datasheet (LEYRA datasheet) has the curves that `make plots` draws from
+a full run's folders.
 
 ## Run it
 
@@ -77,7 +90,8 @@ make venv all whole   # set up (Python packages from PyPI, the logic's co-simula
 make test             # the tests: the project's own, then `signoff run` on each configuration in signoff/
 ```
 
-`.ci/run` installs what the project uses and runs `make test` with an empty HOME.
+`.ci/run` installs what the project uses and runs `make test` with an empty HOME. After it,
+`make plots` draws the datasheet's curves from the run's folders (build/signoff/leyra).
 
 The project needs `signoff` (on PATH), the project's sign-off tool: it runs the benches at the
 locked corners and holds each figure to the locked limits. Only its last line `SIGNOFF PASS` is
@@ -95,12 +109,12 @@ logic's flow bench), Python 3 with numpy, scipy, matplotlib and gdstk (requireme
 | layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds), Magic's extraction of it with each device's fingers merged (layout/pexmerge.py, the netlist the benches simulate) and its plot |
 | rtl/ | the calibration logic (SystemVerilog), its co-simulation wrapper, its self-checking bench and its reset bench |
 | flow/ | the logic's OpenROAD flow settings (ORFS design configuration, constraints) and its timing script |
-| model/ | the loop's difference equations and the calibration search (Python) |
+| model/ | the loop's difference equations with the blocks' impairments, and the calibration search (Python) |
 | benches/ | ngspice decks and command benches, one a row group |
 | meas/ | measurement scripts (SNDR, resonance fit, coefficients, start-up, lowpass follow) |
 | char/ | sizing sweeps and the generated gm/ID, fT, delay and Ron tables |
 | signoff/ | the two sign-off configurations (the whole IP, leyra.toml; integrator 1 drawn, int1.toml), the locked limits (copies) and the pending list |
-| doc/ | datasheet, block conventions, design review with its table of findings, design notes, design checks with the crossed corners, plots |
+| doc/ | datasheet, block conventions, the loop model, design review with its table of findings, design notes, design checks with the crossed corners, plots |
 | tests/ | unit tests, cases the project writes (tests/cases), known misses |
 
 ## Timing

@@ -5,11 +5,13 @@ radio microcontroller. IHP SG13G2, 1.2 V (1.14 to 1.26 V), -20 to 85 C. Bandpass
 10 MHz IF at a 40 MHz clock, with a start-up calibration of the resonator's notch; lowpass mode at
 the same clock. Output: a 1-bit bitstream, cal_done and the 5-bit trim code in force.
 
-Status: second cut. Integrator 1 (OTA 1 with its CMFB, every switch, its capacitors and both trim
+Status: third cut. Integrator 1 (OTA 1 with its CMFB, every switch, its capacitors and both trim
 arrays) is drawn by layout/int1.py, DRC clean and LVS matched in the kit's decks, and every bench
 but the stability bench simulates its extracted netlist (C only); the other blocks are hand-written
-schematics with estimated wire loads. Figures name the run that made them and their source:
-extracted (int1 extracted, the rest schematic), schematic, or model.
+schematics with estimated wire loads. The loop model (LEYRA loop model) takes its parameters from
+block simulations at each corner and gives the bandpass and lowpass SNDR and the calibration time.
+Figures name the run that made them and their source: extracted (int1 extracted, the rest
+schematic), schematic, or model.
 
 ## Topology
 
@@ -44,6 +46,21 @@ reference-switch DAC feeds v back into int1 once the comparator is ready.
 | trim[4:0] | out | the code in force (the trial code while searching) |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
+## Timing of the digital pins
+
+The logic runs on the rising edge of phi1. Times are from that edge (phi1 at 50 %), clock 25 ns.
+
+| pin | timing |
+|---|---|
+| en | a level through a two-flop synchroniser: acts at the second phi1 edge after it rises (the start-up wait of 32 clocks then starts); low clears the logic's search state at once, asynchronously, and powers the analog down (the clock may stop) |
+| mode, trim_preset | levels through two-flop synchronisers: act at the second phi1 edge after they change; hold each for at least two clocks |
+| rst_n | asynchronous clear, active low (completed code 16); release it with en low or at least one clock before en rises |
+| bs | the comparator's SR latch: decided within 1.23 ns of the strobe at the end of phi1 with 1 mV at its input (slowest crossed corner, comparator check, schematic, 2026-12-20), held until the next strobe; read it just before phi1 rises, as the logic does |
+| cal_done, trim[4:0] | registered on the phi1 edge: change just after it and hold for the clock; cal_done is high while converting |
+
+The logic's flow closes at 40 MHz with 14.23 ns of setup slack (slow) and 0.096 ns of hold slack
+(fast), 5 % derate (flow bench, last CI run).
+
 ## Operation
 
 After en rises the logic waits 32 clocks (bias and common-mode start-up), then in bandpass with
@@ -52,7 +69,9 @@ v = -1 DAC level into int1 with the loop open and the input switches open, and a
 W_k = 20 * 2^k + 2 clocks of the comparator (T = 2), moving the code by 8, 4, 2, 1, 1 toward fs/4 or
 holding. A window is valid only if the ring is seen (first sample of the kicked sign, W/2 ± W/8 sign
 changes); an invalid window is retried once, then the search stops with cal_done low. cal_done
-rises about 686 clocks (17.2 us, model) after en. A change to lowpass during a search ends it and
+rises 17.175 us after en (687 clocks: the synchroniser, the 32-clock wait, five windows with their
+resets and kicks, the 2-clock reset before converting; model bench at every corner, no window
+retried). A change to lowpass during a search ends it and
 converts in lowpass with the completed code; a change back to bandpass with trim_preset low
 searches again.
 
@@ -90,6 +109,13 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus) |
 | logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD) |
 | int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
+| bandpass SNDR, 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | 57.29 dB | 56.02 dB | 56.98 dB | 56.81 dB | >= 55 dB | model, block parameters at each corner |
+| lowpass SNDR, 1 MHz, -6 dBFS, lowest of 3 tones and 3 seeds (stretch) | 47.21 dB | 47.17 dB | 47.27 dB | 47.10 dB | >= 50 dB (stretch, missed) | model |
+| enable to cal_done | 17.175 us | 17.175 us | 17.175 us | 17.175 us | <= 40 us | model |
+| trim code found (model, 3 mismatch seeds) | 19 | 19 | 19 | 20 | | model |
+| in-band thermal noise, input-referred (estimate from .noise) | 1.39e-8 V^2 | 1.03e-8 V^2 | 1.46e-8 V^2 | 1.87e-8 V^2 | | model bench, schematic + extracted |
+| input branch HD3 at -6 dBFS, 10.67 MHz | -72.4 dBc | -59.1 dBc | -65.3 dBc | -84.4 dBc | | model bench, extracted |
+| comparator offset, 3 sigma over 16 draws, two samples | 3.73 / 6.02 mV | | | | <= 5.1 mV (own row, pending) | comp_offset, schematic |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
 7.96 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
@@ -101,9 +127,31 @@ Design checks (not locked; LEYRA design checks): worst switch time constant 6.5 
 half-clock at ss_cold; OTA tail margins 0.11 / 0.12 V at ss_cold; input-short isolation 127 dB at
 ss_cold (103 to 110 dB at tt and ff_hot with the first-cut input gate); input branch HD3 -59.0 dBc at ss_cold (design target -65 dBc, missed, listed).
 
-Not yet built (listed in the pending list of the sign-off configuration): the full model with
-finite settling, mismatch, comparator offset and kT/C noise, so the bandpass and lowpass SNDR rows
-and the enable-to-cal_done row from the model; the planted fault of the model.
+Open (listed in the pending list of the sign-off configuration): the comparator's offset over its
+budget in one of two mismatch samples, the reset residue over mismatch (4 of 10 samples), the input
+branch's HD3 and the OTAs' DC gain against their design targets, and the CI time. The lowpass SNDR
+is a stretch row: 47.1 to 47.3 dB against 50 dB; the NTF poles set through k1 and k2 reach 48.6 dB
+in the model (LEYRA loop model, Lowpass).
+
+## Curves
+
+Made by `make plots` from the run folders of the last CI run (the benches' own outputs).
+
+![Bandpass spectrum on transistors (whole_typ, tt, int1 extracted)](img/whole_typ_spectrum.png)
+
+![Bandpass spectrum of the model, tt, the lowest of its nine runs (model bench)](img/model_bp_spectrum.png)
+
+![Lowpass spectrum on transistors (whole_lp, tt, 155 converting clocks)](img/whole_lp_spectrum.png)
+
+![Lowpass spectrum of the model, tt (model bench)](img/model_lp_spectrum.png)
+
+![Bandpass SNDR against input level, model, tt (model bench)](img/model_sndr_level.png)
+
+![Calibrated resonance error over the 10 mismatch seeds, tt (resonance bench, int1 extracted)](img/resonance_mismatch.png)
+
+![Integrator 1 settling at ss_hot, 0.67 V step (settle1, int1 extracted)](img/settle1_ss_hot.png)
+
+![Integrator 1 as drawn (layout/int1.py)](img/int1_layout.png)
 
 ## Integration notes
 

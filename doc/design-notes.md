@@ -180,6 +180,20 @@ each block.
     model takes its 3 sigma beside the systematic offset that it measures at its corner (LEYRA loop
     model, Comparator offset).
 
+11. **The first planted fault of the model was not counted as caught.** It swapped the mode
+    switches of int2's Cc half b (c about 0.5 in bandpass): the model gave 0.36 to 1.18 dB at tt,
+    ss_hot and ff_hot, but at ss_cold the ring deck stopped ("timestep too small" at 1.56 us; with
+    gear and reltol 1e-4 the operating point failed too), and a row with a run that gives no
+    value is an error, not a fail (CI run of 2026-12-21). Fix: the fault is now a sizing slip of
+    Ci2 (28.77 um for 25.77 um, c about 0.9, out of the trim's reach): 41.07 / 42.04 / 41.45 /
+    39.48 dB at tt / ss_cold / ss_hot / ff_hot, every run complete (model bench on a patched copy,
+    by hand).
+12. **A wrong sign of the summer's x2 weight does not move the bandpass SNDR.** Tried as a
+    fault: with s2 = +1 in bandpass the model still gave 58.4 dB, as the NTF's zeros are the
+    resonator's poles and the summer places only the NTF's poles; the 1-bit quantiser's gain
+    settles where the loop stays stable. The model now clips each integrator at the rails
+    (vdd / 0.5 V of full scale), so that a loop that does run away stays finite.
+
 ## Whole circuit and benches
 
 1. **The whole core's operating point failed** (timestep too small, NaN node voltages), although

@@ -13,6 +13,7 @@ blocks page (Signs); phases follow the LEYRA architecture (Loop, Phases).
     x2[n]   = (1 - e2) x2[n-1] + c x1[n] + n_x2[n]                       int2, phase 1 (non-delaying)
     v[n]    = sign(su u[n] + x1[n] + s2 x2[n] + vos_conv)                 summer, strobed at the end of phase 1
     x1[n+1] = (1 - e1) x1[n] + a u'[n] - a_dac v[n] - g x2[n] + n_x1[n]   int1, phase 2 (delaying)
+    |x1|, |x2| <= vdd / 0.5 V                                              the rails
     u'[n]   = u[n] + h3 u[n]^3 + n_in[n]                                   input branch as sampled
     g       = g_c0 + the weights of the code's set bits (each measured)
 
@@ -94,20 +95,32 @@ at tt and ss_cold, so its sign is not measured and the model's cubic gives its s
 
 ## Results (model with each corner's block parameters)
 
-Runs by hand, `signoff sim signoff/leyra.toml model --corner C`, int1 extracted, the rest schematic;
-three mismatch seeds, three tones each.
+The model bench in the CI run of 2026-12-21 (`signoff run signoff/leyra.toml`, clean clone), int1
+extracted, the rest schematic; three mismatch seeds, three tones each. Noise figures are estimates
+from .noise.
 
-| corner | sndr_bp_db (lowest) | worst tone | sndr_lp_db (stretch) | cal_time_us | code | leak1 / leak2 | HD3 (branch) |
+| corner | sndr_bp_db (lowest) | sndr_lp_db (stretch) | cal_time_us | code | leak1 / leak2 | HD3 (branch) | in-band noise (estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | TT_BP | 10.010 MHz | TT_LP | 17.175 | 19 | 0.00208 / 0.00044 | -72.4 dBc |
-| ss_cold | 56.02 | 10.010 MHz | 47.17 | 17.175 | 19 | 0.00156 / -0.00054 | -59.1 dBc |
-| ss_hot | 56.98 | 10.010 MHz | 47.27 | 17.175 | 19 | 0.00263 / -0.00028 | -65.3 dBc |
-| ff_hot | 56.25 | 10.010 MHz | 47.10 | 17.175 | 20 | 0.00329 / 0.00087 | -84.4 dBc |
+| tt | 57.29 | 47.21 | 17.175 | 19 | 0.00208 / 0.00044 | -72.4 dBc | 1.39e-8 V^2 |
+| ss_cold | 56.02 | 47.17 | 17.175 | 19 | 0.00156 / -0.00054 | -59.1 dBc | 1.03e-8 V^2 |
+| ss_hot | 56.98 | 47.27 | 17.175 | 19 | 0.00263 / -0.00028 | -65.3 dBc | 1.46e-8 V^2 |
+| ff_hot | 56.81 | 47.10 | 17.175 | 20 | 0.00329 / 0.00087 | -84.4 dBc | 1.87e-8 V^2 |
 
-- The lowest bandpass figure sits at the tone within 15 kHz of 10 MHz at every corner. At ss_cold
-  the branch's HD3 (-59 dBc) folds into the band there; at ff_hot the larger leaks widen the notch.
-- cal_time is the same at every corner: no window was retried.
-- The ideal loop gives 59.5 to 64.3 dB at these three tones; the blocks take 1.5 to 3.5 dB of that.
+- The lowest bandpass figure sits at 10.010 MHz, the tone within 15 kHz of 10 MHz, at every corner.
+  At ss_cold the branch's HD3 (-59 dBc) folds into the band there; at ff_hot the larger leaks and
+  noise take their share.
+- cal_time is the same at every corner: no window was retried, and the wait, the windows and the
+  resets are counted in clocks.
+- The ideal loop gives 59.5 to 64.3 dB at these three tones (model, g = 2 exactly, no leak); the
+  blocks take 1.5 to 3.5 dB of that. The architecture's design target was 57 dB at every corner;
+  ss_cold, ss_hot and ff_hot fall 0.02 to 0.98 dB short of it, the row's 55 dB holds with 1.0 dB to
+  spare.
+- Settling, from the settle decks' copies: the error left at the end of the phase for the deck's
+  step is 6e-6 to 3.1e-4 FS (int1) and 2.0e-4 to 6.7e-4 FS (int2). The copies' own t_ns (100 ps
+  maximum step) was 7.61 / 8.78 / 10.28 / 7.78 ns (int1) and 6.39 / 8.86 / 9.27 / 11.74 ns (int2)
+  at tt / ss_cold / ss_hot / ff_hot; the settling rows hold the ss corners only, where the settle
+  benches give 8.79 / 10.29 and 8.88 / 9.28 ns. int2's 11.74 ns at ff_hot is not a row's corner and
+  has not been traced; the model takes its end error as it is.
 
 ## Lowpass: NTF poles through k1 and k2
 
@@ -117,6 +130,15 @@ summer's weights: su (ku against k1, the quantiser's gain) 0.2 to 0.8 and s2 (k2
 poles) 1 to 3. The best pair, su 0.4 and s2 1.5, gives 48.6 dB at three tones with leaks from
 70 dB gain (32768 clocks; 48.0 dB with the drawn pair in the same run). We keep the drawn summer:
 the 0.6 dB is not worth a second x2 cap size, and the row is a stretch row.
+
+## Planted fault
+
+circuit_int2_ci_size (tests/faults): int2's integrating caps drawn 28.77 um wide for 25.77 um, so
+c is about 0.9 and the resonator sits below the trim's reach. The model bench gives 41.07 / 42.04 /
+41.45 / 39.48 dB at tt / ss_cold / ss_hot / ff_hot (a patched copy, by hand), and the sign-off
+reruns it at every corner (row sndr_bandpass). A fault that swapped int2's Cc mode switches was
+tried first and dropped: its ring deck stopped at ss_cold (LEYRA design notes, Calibration logic
+and model 11).
 
 ## Tests
 
