@@ -42,7 +42,7 @@ def ota1_prefix(netlist_text):
     return "xi1.xota."
 
 
-# ---------------------------------------------------------------- summer
+# SUMMER
 
 SUMMER_STEP = 0.2       # V differential
 SUMMER_MIN_Y = 5e-3
@@ -120,7 +120,7 @@ def summer(folder, header, netlist):
     return summer_weights(figs, sched)
 
 
-# ---------------------------------------------------------------- comparator offset
+# COMPARATOR OFFSET
 
 OFFSET_FROM, OFFSET_TO = 180e-9, 300e-9     # last 12 decisions
 DITHER_MIN, DITHER_MAX = 0.1e-3, 2e-3
@@ -202,7 +202,7 @@ def comparator_offset(folder, header, netlist, n=8, require_mismatch=True):
     return out
 
 
-# ---------------------------------------------------------------- noise
+# NOISE
 
 NOISE_FIGS = ("rms_in_ph1", "rms_g_ph1", "rms_int2_ph1", "rms_int1_ph2", "rms_cc_ph2")
 CHECK_FIGS = ("idd_ph1", "cm1_ph1", "cm2_ph1", "idd_ph2", "cm1_ph2", "cm2_ph2")
@@ -272,7 +272,7 @@ def noise(folder, header, netlist):
     return out
 
 
-# ---------------------------------------------------------------- input branch
+# INPUT BRANCH
 
 BRANCH_AMP = 0.25       # V differential, -6 dBFS
 BRANCH_N, BRANCH_K = 15, 4      # 10.67 MHz; HD3 folds to bin 3

@@ -143,8 +143,9 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
        in whole_typ (SNDR 2.6 dB off); each bench's minutes from its measured time (LEYRA design
        notes, Whole circuit and benches 12 and 19)
      - whole prints cpu_s_per_clock; the CI run's times (README, Timing)
-     - 2.53 to 2.82 CPU s a clock with every core busy; CI 47 min against the plan's 45 and the
-       specification's 30, **pending** (ci_time)
+     - 1.34 to 1.58 CPU s a clock with every core busy in the last CI run (1.9 to 2.8 s in the
+       runs before, with the machine's load); CI 42.5 min: the plan's 45 met, the
+       specification's 30 not, **pending** (ci_time)
    * - R12
      - The DAC acted in phi2 on the previous bit until the comparator resolved, costing int1 1 to
        1.5 ns that a clean-step settle bench does not see

@@ -102,7 +102,7 @@ def scaled_coefficients(coef: Coefficients, mode_bp: bool = True, code: int = CO
     return dict(a=coef.a, g=g, c=c, ku=1.0, k1=k1, k2=k2, gc=g * c)
 
 
-# ---------------------------------------------------------------- resonator and notch
+# RESONATOR AND NOTCH
 
 def resonator_matrix(g: float, c: float, e1: float = 0.0, e2: float = 0.0) -> np.ndarray:
     """Loop-open resonator on the state (x1[n], x2[n-1]):
@@ -156,7 +156,7 @@ def leak_from_gain(gain_db: float, c_sum_over_ci: float) -> float:
     return c_sum_over_ci / (A + 1.0 + c_sum_over_ci)
 
 
-# ---------------------------------------------------------------- noise transfer
+# NOISE TRANSFER
 
 def ntf(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, g: Optional[float] = None,
         s2: Optional[float] = None):
@@ -181,7 +181,7 @@ def ntf_poles(coef: Coefficients, mode_bp: bool = True, code: int = CODE_MID, s2
     return np.roots(ntf(coef, mode_bp, code, s2=s2)[1])
 
 
-# ---------------------------------------------------------------- analog loop, clock by clock
+# ANALOG LOOP, CLOCK BY CLOCK
 
 @dataclass(frozen=True)
 class Controls:
@@ -242,7 +242,7 @@ class Loop:
         return self.v
 
 
-# ---------------------------------------------------------------- conversion with impairments
+# CONVERSION WITH IMPAIRMENTS
 
 @dataclass(frozen=True)
 class Settling:
@@ -380,7 +380,7 @@ def band_bins(fc: float, bw: float, n: int, fs: float = FS) -> tuple:
     return lo, int(math.floor((fc + bw / 2) * n / fs))
 
 
-# ---------------------------------------------------------------- the window rule
+# THE WINDOW RULE
 
 def judge_window(signs, k: int, T: int = T_DEFAULT) -> dict:
     """One window's figures, as the logic forms them. signs: the W_k samples (+1/-1), slot 0 first.
@@ -402,7 +402,7 @@ def next_code(code: int, decision: int, k: int) -> int:
     return min(CODE_MAX, max(0, code + decision * STEP_SIZES[k]))
 
 
-# ---------------------------------------------------------------- the logic, register by register
+# THE LOGIC, REGISTER BY REGISTER
 
 OFF, WAIT, S_RST, S_KICK, S_GAP, S_OBS, S_LAST, FAIL, C_RST, CONV = range(10)
 STATE_NAMES = ("OFF", "WAIT", "S_RST", "S_KICK", "S_GAP", "S_OBS", "S_LAST", "FAIL", "C_RST", "CONV")
@@ -594,7 +594,7 @@ class CalLogic:
         return Controls(cal=o["cal"], rst=o["rst"], kick=o["kick"], mode_bp=o["mode_bp"], trim=o["trim"])
 
 
-# ---------------------------------------------------------------- the search
+# THE SEARCH
 
 @dataclass
 class SearchResult:

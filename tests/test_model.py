@@ -1,9 +1,3 @@
-"""Tests of the loop model (model/leyra_model.py): NTF zeros, notch, slot convention, the search.
-
-Known answers are typed in from the plan's equations (LEYRA architecture, Loop and Calibration and
-control) and are tight enough to catch a factor of 2 or a swapped sign.
-"""
-
 import math
 import unittest
 from dataclasses import replace

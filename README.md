@@ -124,16 +124,17 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 2.53 to 2.82 CPU s (tt 2.53 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
-| the same, the machine less loaded | 2.5 s | 100 clocks of the whole_typ deck, 6 to 7 runs side by side, 2026-12-20 |
-| whole_typ (1104 clocks at tt), the longest bench | 2578 s (43 min; 2.3 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 2728 s for its benches | last CI run of 2026-12-21 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 47 min (2829 s; 319 CPU minutes); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the run before, with whole_typ at trtol 50: 54 min) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 1.34 to 1.58 CPU s (tt 1.43 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
+| the same, in the CI run before on the same circuit | 1.92 to 2.17 CPU s | whole, CI run of 2026-12-21 that failed on the first model fault |
+| whole_typ (1104 clocks at tt), the longest bench | 2018 s (34 min; 1.83 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
+| the model bench, one corner | about 3 min, 7 CPU min (three simulations at a time) | model at tt, by hand |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 2128 s for its benches, 365 s for its three planted faults | last CI run of 2026-12-21 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 42.5 min (2550 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the run before: about 50 min, and 47 min the stop before) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
 
-The specification aims CI at 30 minutes and the plan at 45; the CI run takes 47, set by whole_typ,
-because the row asks for 1024 clocks on transistors and a clock takes about 2.3 to 2.9 CPU seconds
-with int1 extracted, more with every core busy. Merging the extraction's fingers (290 to 104 PSP devices
-in int1) and the KLU solver cut a clock by about a fifth; the settings that would cut more move the
-fitted leaks or, in whole_typ, the SNDR by more than 1 dB (LEYRA design notes, Whole circuit and
-benches 12 and 19).
+The specification aims CI at 30 minutes and the plan at 45; the last CI run took 42.5, set by
+whole_typ, because the row asks for 1024 clocks on transistors. The same circuit's clock took 1.3 to
+2.8 CPU seconds from one CI run to the next, with the machine's load; the figures above are the last
+run's. Merging the extraction's fingers (290 to 104 PSP devices in int1) and the KLU solver cut a
+clock by about a fifth; the settings that would cut more move the fitted leaks or, in whole_typ, the
+SNDR by more than 1 dB (LEYRA design notes, Whole circuit and benches 12 and 19).
 Each bench's `minutes` is set from its measured time with margin (whole_typ: 120).

@@ -86,7 +86,7 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
 | peak integrator swing converting -6 dBFS, x1 / x2 | 0.393 / 0.219 V | 0.376 / 0.212 V | 0.375 / 0.210 V | 0.385 / 0.221 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| CPU seconds of one whole-circuit clock (every core busy) | 2.53 | 2.56 | 2.54 | 2.82 | | whole |
+| CPU seconds of one whole-circuit clock (every core busy) | 1.43 | 1.44 | 1.34 | 1.58 | | whole |
 | untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.6 kHz | -118.7 kHz | -144.8 kHz | | resonance, model |
 | trim code found (model's search) | 19 | 19 | 19 | 20 | | resonance, model |
 | calibrated resonance error | 1.85 kHz | 5.95 kHz | 2.48 kHz | 4.11 kHz | <= 30 kHz | resonance, extracted |

@@ -371,6 +371,9 @@ each block.
     clocks differ), and 2.6 dB is outside the 1 dB the check allows. whole_typ went back to trtol 20
     (about 2.5 s a clock less loaded). The last CI run of 2026-12-21, with it: whole_typ 37.83 dB in
     2578 s (2.3 s a clock), the CI run 47 minutes, over the plan's 45 and the specification's 30.
+    The next landing's CI run, on the same circuit with the model bench added, took 42.5 minutes:
+    whole_typ 2018 s (1.83 s a clock), the same 37.83 dB; the machine's load moves a clock by that
+    much.
     What is left is about 115 time points a clock and 4.2 iterations a point on 428 PSP devices; the
     settings that cut further (reltol 2e-3, a 2 ns step, trtol 50) each move a leak by 1e-3 or more
     or the SNDR by more than 1 dB.

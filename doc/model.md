@@ -142,7 +142,8 @@ and model 11).
 
 ## Tests
 
-tests/test_model.py: the bandpass zeros land at +-j (NTF 1 + z^-2, denominator z^2); a flipped sign
+Known answers are typed in from the architecture's equations (LEYRA architecture, Loop; Calibration
+and control), tight enough to catch a factor of 2 or a swapped sign. tests/test_model.py: the bandpass zeros land at +-j (NTF 1 + z^-2, denominator z^2); a flipped sign
 of g turns the zeros real (no notch); a synthetic tone with input noise far above the shaped
 quantisation noise gives the known 40.0 dB through the model's own path (modulate, then sndr_db); the
 ideal loop at 10.010 MHz; a leak costs SNDR; the conversion loop equals Loop clock by clock without
