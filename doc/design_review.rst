@@ -287,7 +287,9 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
      - The comparator's offset, 3 sigma, is 3.73 and 6.02 mV in two samples of 16 draws at tt,
        against the architecture's 5.1 mV (4 % of the kick at its input)
      - medium
-     - None yet: needs a larger input pair. The loop model takes 6.0 mV
+     - None taken: three attempts (a longer latch, a longer or a wider input pair) lower the
+       offset no faster than the kick at the comparator (LEYRA design notes, Periphery); needs an
+       offset-storing comparator or larger summer caps. The loop model takes 6.0 mV
      - comp_offset with 2 samples at tt (comparator_offset, **pending**); model (sndr_bandpass,
        cal_time)
      - Missed by one sample; the model meets sndr_bandpass and cal_time with it

@@ -143,6 +143,26 @@ each block.
    operating point is the trivial one at 0 V. pd 0.170 / 0.205 uA there, 2.05 uA at ff_hot (2.21
    uA before; LEYRA design checks, crossed corners).
 
+**Comparator offset against its budget: three attempts (review D10).** The row comparator_offset
+(3 sigma over 16 draws a sample, two samples at tt) gives 3.73 / 6.02 mV against the
+architecture's 5.1 mV, 4 % of the kick at the comparator (0.2 V x k1_cal 0.659 = 132 mV at tt).
+Tried by hand on copies (comp_offset with 2 samples and the summer's weights, tt, schematic
+comparator); the product is unchanged:
+
+| attempt | 3 sigma, samples 1 / 2 | k1_cal | 3 sigma against the kick | |
+|---|---|---|---|---|
+| as drawn: pair 60 / 0.5 um, latch NMOS 16 / 0.5 um | 3.73 / 6.02 mV | 0.659 | 4.57 % | |
+| A: latch NMOS L 1.0 um | 7.02 / 10.57 mV | 0.659 | 8.0 % | worse; the cause was not traced |
+| B: input pair L 1.0 um | no figure / 5.59 mV | 0.623 | 4.49 % | sample 1's servo stopped ("timestep too small") |
+| C: input pair W 120 um | 2.78 / 4.54 mV | 0.546 | 4.16 % | meets 5.1 mV, not 4 % of the kick |
+
+The pair's gate capacitance is about 0.15 of the summer's 0.5 pF a side, so a larger pair lowers
+the offset and the kick at the comparator nearly alike: C meets the row's 5.1 mV only because the
+kick shrank 17 %, and stays over 4 % of the kick. We did not take it. What is left: an
+offset-storing comparator (a preamplifier auto-zeroed in phase 2) or larger summer caps (which
+load both integrators). The model meets sndr_bandpass and cal_time with the drawn comparator's
+6.0 mV.
+
 ## Calibration logic and model
 
 1. **Search residual 19.57 kHz against the plan's 19 kHz** (model, 70 dB, offsets up to 4% of the

@@ -85,7 +85,8 @@ adds a random part from the comp_offset bench: 16 comparators in one deck, each 
 6.02 mV in sample 2 (`signoff sim signoff/leyra.toml comp_offset --corner tt --samples 2`, schematic
 comparator); the model takes 6.0 mV, with sign +, -, + in its three mismatch seeds. That is over the
 architecture's 5.1 mV (4 % of the kick at the comparator), so the row is pending; referred to x1 in
-cal it is 4.6 % of the kick.
+cal it is 4.6 % of the kick. Three attempts at a smaller offset are in the LEYRA design notes
+(Periphery); none was taken.
 
 ## Input branch
 
