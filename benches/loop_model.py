@@ -130,6 +130,7 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     folder = sr.env("SIGNOFF_DIR")
     areas = drawn_areas()
+    sr.spiceinit(folder)
     with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {
             "rings": pool.submit(rings.measure_coefficients, folder, header, netlist),

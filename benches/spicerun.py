@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["int1", "int2", "leyra_core"]
@@ -29,8 +30,13 @@ def spiceinit(folder):
         if not os.path.exists(path):
             raise BenchError(f"missing device model {path}")
         lines.append(f"osdi {path}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+    # written whole and renamed: ngspice runs started side by side in one folder (the model bench)
+    # must never read a file another run has just truncated
+    path = os.path.join(folder, ".spiceinit")
+    tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(tmp, "w") as f:
         f.write("\n".join(lines) + "\n")
+    os.replace(tmp, path)
 
 
 def body(name, params):

@@ -214,6 +214,14 @@ load both integrators). The model meets sndr_bandpass and cal_time with the draw
     settles where the loop stays stable. The model now clips each integrator at the rails
     (vdd / 0.5 V of full scale), so that a loop that does run away stays finite.
 
+13. **The model fault's ss_cold run failed in one CI run and not in the one before**: its ring
+    deck found no device models ("Unknown model type pspnqs103va", CI run on 3004cfc). Cause: the
+    model bench starts three ngspice runs side by side in one folder, and each run rewrote
+    .spiceinit in place; a run starting just as another truncated the file read it empty. Fix:
+    .spiceinit is written whole and renamed into place, and the model bench writes it once before
+    its runs start (tests/test_spicerun.py reads it 3,000 times against three writers: the old
+    code fails, the new passes).
+
 ## Whole circuit and benches
 
 1. **The whole core's operating point failed** (timestep too small, NaN node voltages), although
