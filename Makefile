@@ -39,9 +39,8 @@ logic:
 lint:
 	verilator --lint-only -Wall --top-module leyra_cal_top $(RTL_SRC)
 
-# stab's generated part, Python tests, listed misses
+# Python tests, listed misses
 unit: venv
-	$(PY) benches/gen_stab.py --check
 	$(PY) -m unittest discover -s tests -p "test_*.py"
 	@echo "== listed misses of the project's own tests (tests/misses.md):"
 	@sed -n '/^| test/,$$p' tests/misses.md

@@ -470,12 +470,23 @@ probe, two AC runs; differential and common-mode injections; a = the OTA side, x
 side). The break sits between the OTA and all that it drives, the CMFB sense inputs included, so the
 common-mode run measures the switched-capacitor CMFB loop.
 
-- int1_open and int2_open are the int1 and int2 netlists with only the OTA outputs brought out to the
-  probe pins (ap an); the CMFB sense inputs stay on the integrator's outputs. benches/gen_stab.py
-  writes them from the cells (full-line comments dropped) between the deck's two marker lines; the
-  rest of the deck is hand-written. Run it after any change of int1 or int2 (`python3
-  benches/gen_stab.py` rewrites the generated part; `--check` exits 1 if it is not current). Since
-  the break sits inside int1, the bench runs int1 from its schematic, not extracted.
+- benches/stab.py (a command bench on int1 and ota2) writes int1_open and int2_open at each run,
+  with the OTA's outputs brought out to the probe pins (ap an) and all else in place.
+  - int2_open is cells/int2.sp with OTA 2's output line rewritten; its CMFB sense inputs stay on
+    the integrator's outputs.
+  - int1_open is the extracted int1, broken at OTA 1's output devices: every finger of the stage-2
+    NMOS and PMOS, the Miller caps and the output reset switch moves from x1p/x1n to ap/an. The
+    integrating caps, the CMFB sense caps and connect switches and all of the wiring capacitance
+    of x1p and x1n stay on the network side. Each output device is found by its model, terminals
+    and length, and its fingers must add up to the schematic's width or area within 2 %, or the
+    bench fails.
+  - It breaks Magic's netlist with a device a finger (build/extracted/int1.spice), not the merged
+    one that the other benches simulate, and first checks that the one merges into the other (a
+    stale build fails). The reason: merged, a PSP device of ng fingers carries less gate-edge
+    junction capacitance than its fingers apart (folding sinks of OTA 1 at ff_hot: 54.1 against
+    64.7 fF on fa), and OTA 1's margin read 1.3 deg high (60.1 against 58.8 deg at ff_hot, the
+    layout before the zero resistor's change).
+  - Under `--schematic` it rewrites int1's OTA line as for int2.
 - DC operating point: the summing nodes and the CMFB control node float in DC (in the converter the
   switched caps restore them every clock, like about 25 kohm). Each summing node has 1 Mohm to vcmi
   and 1 Gohm from its output, so each OTA has a DC differential loop gain of about 2 (the operating
