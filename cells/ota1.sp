@@ -27,11 +27,11 @@ XPKb tb cm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * OUTPUT STAGE
 XN2a outp o1a vss vss sg13_lv_nmos w=40.54u l=0.13u ng=10 as=8.919p ad=7.703p ps=53.05u pd=44.34u  ; 450 uA, L 0.13
 XP3a outp ib vdd vdd sg13_lv_pmos w=144u l=0.3u ng=18 as=29.76p ad=27.36p ps=167.4u pd=150.8u  ; 450 uA source, 22.5 x the diode
-XRZa o1a za vss rppd w=1u l=0.9u  ; about 304 ohm
+XRZa o1a za vss rppd w=1u l=1.5u  ; about 455 ohm, zero near 1.1 GHz
 XCMa za outp cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Miller
 XN2b outn o1b vss vss sg13_lv_nmos w=40.54u l=0.13u ng=10 as=8.919p ad=7.703p ps=53.05u pd=44.34u  ; 450 uA, L 0.13
 XP3b outn ib vdd vdd sg13_lv_pmos w=144u l=0.3u ng=18 as=29.76p ad=27.36p ps=167.4u pd=150.8u  ; 450 uA source, 22.5 x the diode
-XRZb o1b zb vss rppd w=1u l=0.9u  ; about 304 ohm
+XRZb o1b zb vss rppd w=1u l=1.5u  ; about 455 ohm
 XCMb zb outn cap_cmim w=18.2u l=18.2u  ; 499.8 fF, Miller
 * SWITCHED-CAPACITOR CMFB
 XCSa vctl senp cap_cmim w=5.77u l=5.77u  ; 50.0 fF, sense

@@ -18,9 +18,9 @@ detail. The R and S findings came without a severity; theirs is set here on the 
 
 Results are from the last CI run of 2026-12-21, with int1 extracted and the other blocks as
 schematics, unless marked. *Schematic* marks runs on the schematic alone: the design checks of
-2026-12-20, the stability bench (it runs int1's schematic) and the runs that the LEYRA design notes
-record. *Model* marks the Python model. **Pending** marks a finding that still has an open item in
-``signoff/pending``. **No test** marks a finding with no test or run of its own.
+2026-12-20 and the runs that the LEYRA design notes record. *Model* marks the Python model.
+**Pending** marks a finding that still has an open item in ``signoff/pending``. **No test** marks a
+finding with no test or run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,8 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
      - stab, both phases (stability_int1, stability_int2, cmfb_stability_int1,
        cmfb_stability_int2); settle1, settle2 with each next stage as load (settling_int1,
        settling_int2)
-     - Worst margins 64.2 deg (int1, ff_hot), 76.2 deg (int2, ss_cold), CMFB 64.2 / 74.5 deg
-       (schematic); settle1 8.79 / 10.29 ns, settle2 8.88 / 9.28 ns at ss_cold / ss_hot
+     - Worst margins 63.3 deg (int1, ff_hot), 77.3 deg (int2, ss_cold), CMFB 48.1 / 73.8 deg;
+       settle1 9.19 / 10.75 ns, settle2 8.88 / 9.28 ns at ss_cold / ss_hot
    * - R5
      - Lowpass could not be built with the stated ports: c fixed at 1 drove x2 to 0.63 V at
        -6 dBFS, and g = 0 left 45 dB against the 50 dB stretch row
@@ -293,3 +293,9 @@ record. *Model* marks the Python model. **Pending** marks a finding that still h
      - comp_offset with 2 samples at tt (comparator_offset, **pending**); model (sndr_bandpass,
        cal_time)
      - Missed by one sample; the model meets sndr_bandpass and cal_time with it
+   * - D11
+     - Drawn int1: OTA 1's margin 58.8 deg at ff_hot; stab ran the schematic
+     - medium
+     - stab on the extracted netlist; OTA 1's Rz 455 ohm (LEYRA design notes, Integrators 16)
+     - stab, settle1
+     - 63.3 deg at ff_hot; CMFB 48.1 deg; settle1 10.75 ns

@@ -22,9 +22,9 @@ has a lowpass mode at the same clock. Output: a 1-bit bitstream, cal_done and a 
 
 ## Results
 
-Integrator 1 is drawn (layout/int1.py) and every bench but stab simulates its extracted netlist
-(C only, Magic's netlist with each device's fingers merged); the other blocks are transistor
-schematics with estimated wire loads. Source column:
+Integrator 1 is drawn (layout/int1.py) and every bench simulates its extracted netlist (C only:
+stab Magic's netlist as written, a device a finger; the others the same with each device's fingers
+merged); the other blocks are transistor schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
 Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` on a clean clone,
 `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
@@ -41,8 +41,8 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | settling_int1, 0.1 % | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
 | settling_int1_extracted (int1 configuration) | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
 | settling_int2, 0.1 % | <= 11 ns | 8.88 / 9.28 ns | ss_cold / ss_hot | settle2 | extracted |
-| stability, int1 / int2, worse phase | >= 60 deg | 64.2 deg (int1, ff_hot), 76.2 deg (int2, ss_cold) worst | all four | stab | schematic (the loop break sits inside int1) |
-| cmfb_stability, int1 / int2 | >= 45 deg | 64.2 deg (int1, tt), 74.5 deg (int2, ff_hot) worst | all four | stab | schematic |
+| stability, int1 / int2, worse phase | >= 60 deg | 63.3 deg (int1, ff_hot), 77.3 deg (int2, ss_cold) worst | all four | stab | extracted |
+| cmfb_stability, int1 / int2 | >= 45 deg | 48.1 deg (int1, ss_cold), 73.8 deg (int2, ff_hot) worst | all four | stab | extracted |
 | startup: en to currents and output common modes settled | <= 500 ns | 200.5 to 325.5 ns | all four | startup | extracted |
 | power, converting | <= 6.5 mW | 5.51 mW | tt | power | extracted |
 | powerdown_current, clock stopped | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |

@@ -210,11 +210,13 @@ Device sizing (ota1; ota2 where it differs):
 | XPKa/b CMFB top sources | ota1: 56 uA at vctl = nb, 2.5 x XPCM at the same VSD; ota2: 130 uA, all of the top current, 5.85 x XPCM | L 0.13 keeps the cm node fast; in ota1, with all of the top current here the CM margin fell to 47 deg (tt) |
 | XN2a/b second stage | 450 uA at 11.1 uA/um (gm/ID 13 tt), L 0.13 | gm2 for the phase-1 load; L 0.13 for its VT, so stage 1 sits at 0.52 to 0.6 V |
 | XP3a/b source loads | 450 uA, 22.5 x the diode | 0.19 V of VSD at 0.95 V out, ss_cold |
-| XRZa/b zero resistors | ota1 about 304 ohm, ota2 about 610 ohm | above 1/gm2 in both (below) |
+| XRZa/b zero resistors | ota1 about 455 ohm, ota2 about 610 ohm | above 1/gm2 in both (below) |
 | XCMa/b Miller | 0.5 pF (ota2 1.5 pF) | noise budget (LEYRA design review, R10) |
 
-Zero resistors: in ota1 about 304 ohm puts the Miller zero far out (about 2.4 GHz); a larger Rz
-lowered the phase-2 closed-loop pole. In ota2 about 610 ohm, above 1/gm2 (170 ohm), puts a
+Zero resistors: in ota1 about 455 ohm, above 1/gm2 (about 170 ohm at tt), puts a left-half-plane
+zero near 1.1 GHz, whose lead at the phase-1 crossover (210 to 270 MHz) holds the margin against
+the drawn OTA's wiring; a larger Rz lowers the phase-2 closed-loop pole, which sets int1's settling
+(LEYRA design notes, Integrators 5 and 16). In ota2 about 610 ohm, above 1/gm2 (170 ohm), puts a
 left-half-plane zero near 240 MHz, within the phase-1 crossovers (140 to 280 MHz): settle2 9.5 ns at
 ss_hot, against 10.9 ns with 480 ohm and 11.3 ns with 370 ohm.
 

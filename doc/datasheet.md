@@ -7,8 +7,8 @@ the same clock. Output: a 1-bit bitstream, cal_done and the 5-bit trim code in f
 
 Status: third cut. Integrator 1 (OTA 1 with its CMFB, every switch, its capacitors and both trim
 arrays) is drawn by layout/int1.py, DRC clean and LVS matched in the kit's decks, and every bench
-but the stability bench simulates its extracted netlist (C only); the other blocks are hand-written
-schematics with estimated wire loads. The loop model (LEYRA loop model) takes its parameters from
+simulates its extracted netlist (C only); the other blocks are hand-written schematics with
+estimated wire loads. The loop model (LEYRA loop model) takes its parameters from
 block simulations at each corner and gives the bandpass and lowpass SNDR and the calibration time.
 Figures name the run that made them and their source: extracted (int1 extracted, the rest
 schematic), schematic, or model.
@@ -96,8 +96,8 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 | the same, 10 mismatch seeds | 0.0062 to 0.0230 FS (4 over, pending) | | | | <= 0.016 FS | reset, extracted |
 | settling to 0.1 %, int1, 0.67 V step | | 8.79 ns | 10.29 ns | | <= 11 ns (ss) | settle1, extracted |
 | settling to 0.1 %, int2 | | 8.88 ns | 9.28 ns | | <= 11 ns (ss) | settle2, extracted |
-| phase margin int1 / int2, worse phase | 67.6 / 95.5 | 76.2 / 76.2 | 72.4 / 99.6 | 64.2 / 93.3 deg | >= 60 deg | stab, schematic |
-| CMFB phase margin int1 / int2 | 64.2 / 77.5 | 65.0 / 83.5 | 67.6 / 81.1 | 65.0 / 74.5 deg | >= 45 deg | stab, schematic |
+| phase margin int1 / int2, worse phase | 67.7 / 95.2 | 77.8 / 77.3 | 73.2 / 99.1 | 63.3 / 92.1 deg | >= 60 deg | stab, extracted |
+| CMFB phase margin int1 / int2 | 48.9 / 76.9 | 48.1 / 83.0 | 52.7 / 80.6 | 50.1 / 73.8 deg | >= 45 deg | stab, extracted |
 | start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 275.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
 | supply current enabled (start-up bench, clock running, cal) | 4.56 mA | 4.15 mA | 4.27 mA | 4.93 mA | | startup |
 | supply power converting | 5.51 mW | | | | <= 6.5 mW (tt) | power, extracted |
@@ -120,8 +120,11 @@ signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / s
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
 7.96 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
 
-The stability bench breaks OTA 1's loop inside int1, so it runs int1's schematic, which since the
-layout carries no wire estimates: its margins do not include the extracted wiring.
+The stability bench breaks OTA 1's loop at its output devices in int1's extracted netlist, as
+Magic writes it with a device a finger; the other benches take the same netlist with each device's
+fingers merged, which reads OTA 1's margin about 1.3 deg high (LEYRA design notes, Layout 12). At
+the crossed corner x_ff_cold_hv (ff, 1.26 V, -20 C), outside the locked corners, OTA 1's CMFB
+margin is 44.96 deg against the row's 45 (stab, extracted, by hand; listed).
 
 Design checks (not locked; LEYRA design checks): worst switch time constant 6.5 % of the
 half-clock at ss_cold; OTA tail margins 0.11 / 0.12 V at ss_cold; input-short isolation 127 dB at

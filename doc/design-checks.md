@@ -232,7 +232,31 @@ int1 extracted (fingers merged; the layout before the trim plates moved to the l
 
 pd 0.170 / 0.205 uA at x_tt_lv_cold / x_tt_hv_cold (enabled 3.55 / 4.07 mA), and 2.05 uA at the
 locked ff_hot (2.21 uA in the CI run before the ramp): every crossing now has a pd figure, all
-within the 3 uA row. The other crossed figures above were not rerun on the extracted int1.
+within the 3 uA row.
+
+stab and settle1 rerun on the extracted int1 with OTA 1's zero resistors at 455 ohm (stab breaks
+Magic's netlist; LEYRA design notes, Integrators 16):
+
+    signoff sim checks/crossed.toml stab --corner x_sf,...,x_ff_hot_wcs --samples 0 -j 3 --out build/crossed_stab
+    signoff sim checks/crossed.toml settle1 --corner x_tt_lv_hot,x_ss_hot_hv --samples 0 -j 2 --out build/crossed_s1
+
+| crossing | stab pm int1 / int2 / cm1 / cm2 (deg) |
+|---|---|
+| x_sf | 68.0 / 94.7 / 48.7 / 76.9 |
+| x_fs | 67.7 / 95.1 / 48.9 / 77.0 |
+| x_ff_cold_hv | 62.8 / 91.9 / **44.96** / 72.8 |
+| x_ss_hot_hv | 70.6 / 97.0 / 53.5 / 80.4 |
+| x_tt_lv_cold | 70.1 / 89.1 / 46.6 / 77.3 |
+| x_tt_lv_hot | 68.0 / 99.9 / 51.4 / 76.9 |
+| x_tt_hv_cold | 67.2 / 86.6 / 47.9 / 77.2 |
+| x_tt_hv_hot | 66.4 / 98.4 / 51.7 / 76.8 |
+| x_ss_hot_bcs | 67.8 / 98.8 / 48.5 / 75.0 |
+| x_ff_hot_wcs | 68.2 / 94.9 / 54.6 / 79.4 |
+
+OTA 1's CMFB margin misses the row's 45 deg at x_ff_cold_hv by 0.04 deg, a miss listed in
+signoff/pending (crossed_cmfb_int1); with the 304 ohm resistors the extracted int1 gave 57.4 and
+42.7 deg there. settle1 9.99 ns at x_ss_hot_hv and 9.47 ns at x_tt_lv_hot (pass; 10.75 ns at the
+locked ss_hot). The other crossed figures above were not rerun on the extracted int1.
 
 ## int2's leak and its late step (leak2, every locked corner)
 
@@ -482,10 +506,9 @@ common-mode run measures the switched-capacitor CMFB loop.
     bench fails.
   - It breaks Magic's netlist with a device a finger (build/extracted/int1.spice), not the merged
     one that the other benches simulate, and first checks that the one merges into the other (a
-    stale build fails). The reason: merged, a PSP device of ng fingers carries less gate-edge
-    junction capacitance than its fingers apart (folding sinks of OTA 1 at ff_hot: 54.1 against
-    64.7 fF on fa), and OTA 1's margin read 1.3 deg high (60.1 against 58.8 deg at ff_hot, the
-    layout before the zero resistor's change).
+    stale build fails). The reason: merged, a PSP device of ng fingers shows less drain
+    capacitance than its fingers apart (OTA 1's folding sinks at fa, ff_hot: 54.1 against
+    64.7 fF), and OTA 1's margin read 1.3 deg high (LEYRA design notes, Layout 12).
   - Under `--schematic` it rewrites int1's OTA line as for int2.
 - DC operating point: the summing nodes and the CMFB control node float in DC (in the converter the
   switched caps restore them every clock, like about 25 kohm). Each summing node has 1 Mohm to vcmi

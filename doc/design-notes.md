@@ -106,6 +106,36 @@ each block.
     agreement with the transistors stays 0.64 kHz at ss_hot. Not fixed: the fit could carry a term
     in the previous clock's x1 to separate it; OTA 2's tail is what settle2 shows at ss_hot
     (10.1 ns against 11 ns).
+16. **OTA 1's loop margin 58.8 deg at ff_hot on the drawn int1** (row stability_int1, at least
+    60 deg). The stability bench had run int1's schematic, which carries no wiring since the
+    layout, and gave 64.2 deg. Broken at OTA 1's output devices in the extracted netlist (Magic's,
+    a device a finger), it gave 61.8 / 70.3 / 67.1 / 58.8 deg at tt / ss_cold / ss_hot / ff_hot,
+    the worse phase being phase 1 at each, and a CMFB margin of 46.6 / 45.2 / 50.5 / 48.4 deg.
+    Cause: the wiring of OTA 1's own nets. Deleting one group's wiring capacitors from the extracted
+    netlist (ff_hot, phase 1) gains: o1a and o1b 2.2 deg, fa and fb 1.9, x1p and x1n 1.9, the bias
+    nets nb, nc and pc 0.9, the tail 0.4. The wiring alone is not the fix: with half of the wiring of
+    o1a, o1b, fa and fb (about what a redrawn OTA row could reach) the margin is 60.8 deg, but the
+    CMFB margin at ss_cold falls to 44.6 deg and settle1 at ss_hot rises from 10.38 to 10.48 ns
+    (Magic's netlist). Fix: OTA 1's zero resistors from about 304 to 455 ohm (rppd 1 x 1.5 um), so
+    that the Miller zero moves from about 2.4 to 1.1 GHz and leads the phase-1 crossover. The zero
+    resistor against the locked rows (stab on Magic's netlist, settle1 on the merged netlist of the
+    same layout, each layout redrawn and extracted; `signoff sim signoff/leyra.toml stab` and
+    `signoff sim signoff/int1.toml settle1`):
+
+    | Rz (rppd 1 um wide) | stab int1 at ff_hot | CMFB int1 at ss_cold | settle1 ss_cold / ss_hot |
+    |---|---|---|---|
+    | 304 ohm, 0.9 um (before) | 58.8 deg | 45.2 deg | 8.79 / 10.29 ns |
+    | 378 ohm, 1.2 um | 61.1 deg | 46.7 deg | 8.99 / 10.52 ns |
+    | 455 ohm, 1.5 um (taken) | 63.3 deg | 48.1 deg | 9.19 / 10.75 ns |
+    | 532 ohm, 1.8 um | 65.5 deg | 49.5 deg | 9.40 / 10.98 ns |
+
+    A larger Rz slows phase 2, which sets int1's settling: the tail's time constant at ss_hot goes
+    from 1.35 to 1.43 ns with 455 ohm, and settle1 on Magic's netlist from 10.38 to 10.84 ns. We
+    took 455 ohm, which keeps settle1 a quarter of a nanosecond inside its row. At the crossed
+    corner x_ff_cold_hv (ff, 1.26 V, -20 C) the CMFB margin is 44.96 deg with 455 ohm (42.7 with
+    304 ohm and 46.1 with 532 ohm, each set in the same extracted netlist), listed in the pending
+    list. With 304 ohm the wiring of the CMFB's own nets (cm, vctl, rxa, rxb, ry, dm) cost 13.5 deg
+    of the CMFB margin at ff_hot, cm alone running a 160 um track along the OTA's NMOS row.
 
 ## Periphery (bias, clkgen, comp, dac, ffsum)
 
@@ -507,3 +537,16 @@ load both integrators). The model meets sndr_bandpass and cal_time with the draw
    merged netlist: extraction refuses a layout that does not match its schematic, so the fault's
    build failed ("which is no catch") before LVS could catch it. Fix: `make gds` builds the GDS
    alone, and the fault builds that; LVS catches it as before.
+12. **The merged netlist read OTA 1's loop margin 1.3 deg high**: the stability bench on it gave
+   60.1 deg at ff_hot, on Magic's netlist 58.8 deg (CMFB 50.5 against 48.4 deg; with 304 ohm zero
+   resistors). Cause: the kit's PSP device with ng fingers and the fingers' summed junctions shows
+   less drain capacitance than the same fingers as separate devices. Measured on OTA 1's 16
+   folding sinks at fa (ff_hot, 0.25 V, AC): 54.1 fF merged, 64.7 fF as 16 devices, and 64.7 fF
+   as one device of m = 16 with the mean junctions; with junction areas and perimeters set to
+   nothing, merged and m = 16 still differ by 10.5 fF (44.8 against 55.3 fF), so what ng leaves out
+   does not come from the given junctions. Merging one group of fingers at a time (by gate net)
+   moved the margin by 0 to 0.45 deg a group.
+   Fix: the stability bench breaks Magic's netlist, and checks that it merges into the netlist
+   that the sign-off gives. The other benches keep the merged netlist for its speed (Whole
+   circuit and benches 19); settle1 on Magic's netlist is about 0.1 ns slower (10.84 against
+   10.75 ns at ss_hot, 455 ohm).
