@@ -16,6 +16,8 @@ RESET_FIRST = 10
 RESET_SEARCH = 2    # search's reset before a kick
 RING = 3            # clocks of ringing
 MIN_RING = 0.2      # FS, first ring's peak
+# The rings' trap stopped on its step at ss_cold; gear at reltol 1e-4 finds no operating point there.
+FALLBACK = "method=gear reltol=1e-3 klu"
 
 
 def residues(t, x1, x2, kicks, min_ring=MIN_RING):
@@ -32,18 +34,46 @@ def residues(t, x1, x2, kicks, min_ring=MIN_RING):
                 x1_each=r1.tolist(), x2_each=r2.tolist())
 
 
+def whole(t, end):
+    """A record that stops short of its end raises: a stopped transient writes what it has."""
+    if t[-1] < end - 1e-9:
+        raise coefm.MeasureError(f"the record ends at {t[-1]:.4e} s, before {end:.4e} s")
+
+
+def stopped_on_step(folder):
+    try:
+        with open(os.path.join(folder, "reset.log")) as f:
+            return "Timestep too small" in f.read()
+    except OSError:
+        return False
+
+
+def run_ring(folder, header, netlist, fields, run=sr.run):
+    """The ring deck with the rings' settings, and once more on gear if trap stopped on its step;
+    the settings it ran with"""
+    for options in (rings.OPTIONS, FALLBACK):
+        fields["OPTIONS"] = options
+        text = sr.deck("reset residue", header, netlist, sr.body("ring.sp", fields))
+        try:
+            run(folder, "reset", text, ["ring_done"])
+            return options
+        except sr.BenchError:
+            if options == FALLBACK or not stopped_on_step(folder):
+                raise
+
+
 def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     folder = sr.env("SIGNOFF_DIR")
     fields, kicks, last = rings.ring_schedule([16, 16], reset_first=RESET_FIRST,
                                               reset_next=RESET_SEARCH, ring=RING)
-    fields["OPTIONS"] = rings.OPTIONS
     fields["TMAX"] = rings.TMAX
     fields["TSTOP"] = f"{coefm.clock_time(kicks[-1]) + 1e-9:.4e}"
     fields["PRINT_DEVICE"] = ""
-    text = sr.deck("reset residue", header, netlist, sr.body("ring.sp", fields))
-    sr.run(folder, "reset", text, ["ring_done"])
+    if run_ring(folder, header, netlist, fields) == FALLBACK:
+        print("reset: the rings' trap stopped on its step; this ring ran on gear")
     rec = sr.read_table(os.path.join(folder, "ring.txt"))
+    whole(rec["time"], float(fields["TSTOP"]))
     r = residues(rec["time"], rec["x1"], rec["x2"], kicks)
     for i, (a, b) in enumerate(zip(r["x1_each"], r["x2_each"])):
         print(f"kick{i}_x1_fs = {a:+.5f}")

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -10,6 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import coef as coefm  # noqa: E402
 import reset  # noqa: E402
+import rings  # noqa: E402
+import spicerun as sr  # noqa: E402
 
 KICKS = [10, 16]
 
@@ -68,6 +71,63 @@ class TestResidues(unittest.TestCase):
             reset.residues(t[:5000], y1[:5000], y2[:5000], KICKS)
         with self.assertRaises(coefm.MeasureError):
             reset.residues(t, y1, y2, KICKS[:1])
+
+    def test_a_record_stopped_short_of_its_end(self):
+        reset.whole(np.array([0.0, 2e-7, 4.1255e-7]), 4.1255e-7)
+        with self.assertRaises(coefm.MeasureError):
+            reset.whole(np.array([0.0, 2e-7, 3.378e-7]), 4.1255e-7)
+
+
+class TestRunRing(unittest.TestCase):
+    """A stand-in for ngspice: each call writes reset.log with the given text and raises if told"""
+
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+        self.header = os.path.join(self.dir, "header.spice")
+        self.netlist = os.path.join(self.dir, "cells.spice")
+        for path in (self.header, self.netlist):
+            with open(path, "w") as f:
+                f.write("* empty\n")
+        self.fields = rings.ring_schedule([16, 16], reset_first=reset.RESET_FIRST,
+                                          reset_next=reset.RESET_SEARCH, ring=reset.RING)[0]
+        self.fields.update(TMAX="1n", TSTOP="4e-7", PRINT_DEVICE="")
+        self.calls = []
+
+    def runner(self, outcomes):
+        def run(folder, name, text, expect):
+            log, fails = outcomes[len(self.calls)]
+            self.calls.append(text)
+            with open(os.path.join(folder, "reset.log"), "w") as f:
+                f.write(log)
+            if fails:
+                raise sr.BenchError("ngspice exited 1")
+            return {"ring_done": 1.0}
+        return run
+
+    def ring(self, outcomes):
+        return reset.run_ring(self.dir, self.header, self.netlist, self.fields, run=self.runner(outcomes))
+
+    def test_trap_that_runs_is_kept(self):
+        self.assertEqual(self.ring([("ok", False)]), rings.OPTIONS)
+        self.assertEqual(len(self.calls), 1)
+        self.assertIn(".option " + rings.OPTIONS, self.calls[0])
+
+    def test_a_stopped_step_reruns_on_gear(self):
+        stopped = "doAnalyses: TRAN:  Timestep too small; time = 3.37804e-07"
+        self.assertEqual(self.ring([(stopped, True), ("ok", False)]), reset.FALLBACK)
+        self.assertIn(".option " + reset.FALLBACK, self.calls[1])
+        self.assertNotIn(".option " + rings.OPTIONS, self.calls[1])
+
+    def test_gear_stopped_too_fails(self):
+        stopped = "Timestep too small"
+        with self.assertRaises(sr.BenchError):
+            self.ring([(stopped, True), (stopped, True)])
+        self.assertEqual(len(self.calls), 2)
+
+    def test_any_other_failure_is_not_retried(self):
+        with self.assertRaises(sr.BenchError):
+            self.ring([("Error: unknown subckt", True), ("ok", False)])
+        self.assertEqual(len(self.calls), 1)
 
 
 if __name__ == "__main__":

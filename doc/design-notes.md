@@ -435,6 +435,16 @@ load both integrators). The model meets sndr_bandpass and cal_time with the draw
     What is left is about 115 time points a clock and 4.2 iterations a point on 428 PSP devices; the
     settings that cut further (reltol 2e-3, a 2 ns step, trtol 50) each move a leak by 1e-3 or more
     or the SNDR by more than 1 dB.
+20. **The reset bench stopped at ss_cold** once OTA 1's zero resistors were 455 ohm (CI run on
+    ab32087: "Timestep too small" at 337.8 ns of 412.6, trouble with node vrefp; no figure, so the
+    planted fault circuit_reset_short could catch nothing). Nothing moved at DC; the whole core's
+    transient on trap at reltol 1e-3 lost its step. On copies of the failing deck: gear at reltol
+    1e-3 ran (37 s); gear and trap at reltol 1e-4 found no operating point. Fix: the reset bench
+    reruns its ring on gear at reltol 1e-3 when trap stops on its step, says so, and fails if gear
+    stops too; a record that ends short of the deck's end fails. Gear against trap where both run
+    (tt nominal and samples 2 and 4): residues within 1.1e-4 FS. Now 0.00724 FS at ss_cold on gear
+    (`signoff sim signoff/leyra.toml reset --corner ss_cold,tt,ss_hot,ff_hot --samples 0`), and
+    the planted fault gives 0.76 to 0.92 FS at the four corners (trap at each).
 
 ## Layout (int1)
 
