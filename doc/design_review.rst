@@ -74,7 +74,7 @@ finding with no test or run of its own.
        cmfb_stability_int2); settle1, settle2 with each next stage as load (settling_int1,
        settling_int2)
      - Worst margins 63.3 deg (int1, ff_hot), 77.3 deg (int2, ss_cold), CMFB 48.1 / 73.8 deg;
-       settle1 9.19 / 10.75 ns, settle2 8.88 / 9.28 ns at ss_cold / ss_hot
+       settle1 9.19 / 10.75 ns, settle2 8.85 / 9.22 ns at ss_cold / ss_hot
    * - R5
      - Lowpass could not be built with the stated ports: c fixed at 1 drove x2 to 0.63 V at
        -6 dBFS, and g = 0 left 45 dB against the 50 dB stretch row
@@ -83,7 +83,7 @@ finding with no test or run of its own.
        lowpass g
      - whole_lp, every corner (lowpass_follow, lowpass_swing); the model's lowpass SNDR
        (sndr_lowpass, a stretch row)
-     - Correlation 0.945 to 0.958, peak x2 0.188 to 0.269 V; the model's lowpass SNDR 47.1 to
+     - Correlation 0.948 to 0.958, peak x2 0.175 to 0.204 V; the model's lowpass SNDR 46.8 to
        47.3 dB against the stretch row's 50 dB (model; NTF poles through k1, k2 reach 48.6 dB:
        LEYRA loop model, Lowpass)
    * - R6
@@ -123,7 +123,7 @@ finding with no test or run of its own.
      - logic, cases mode_to_lowpass_converting, lowpass_to_bandpass_searches,
        lowpass_to_bandpass_preset (logic_bench); mode_change at tt (mode_change_swing,
        mode_change_recal)
-     - logic passes; cal_done high again 4 clocks after the change, peak swing after it 0.421 V
+     - logic passes; cal_done high again 4 clocks after the change, peak swing after it 0.424 V
    * - R10
      - The noise budget (3e-9 V^2) left out referral factors; the real total was about 1.5 to
        2e-8 V^2 (62.5 dB thermal)
@@ -133,7 +133,7 @@ finding with no test or run of its own.
      - The model's noise from .noise on each sampling network, an estimate (LEYRA loop model,
        Noise), and its SNDR at three tones (model, sndr_bandpass)
      - In-band thermal noise 1.4e-8 V^2 at tt (estimate), 1.7 times the budget; sndr_bandpass
-       met at every corner, 56.02 to 57.29 dB (model)
+       met at every corner, 55.58 to 57.51 dB (model)
    * - R11
      - CI time: at 1 to 2 s a whole-circuit clock, whole_typ took 18 to 37 min and resonance 70 to
        140 core-minutes
@@ -143,16 +143,16 @@ finding with no test or run of its own.
        in whole_typ (SNDR 2.6 dB off); each bench's minutes from its measured time (LEYRA design
        notes, Whole circuit and benches 12 and 19)
      - whole prints cpu_s_per_clock; the CI run's times (README, Timing)
-     - 1.34 to 1.58 CPU s a clock with every core busy in the last CI run (1.9 to 2.8 s in the
-       runs before, with the machine's load); CI 42.5 min: the plan's 45 met, the
-       specification's 30 not, **pending** (ci_time)
+     - 0.97 to 1.09 CPU s a clock with every core busy in the last CI run (1.3 to 2.8 s in the
+       runs before, with the machine's load); CI 27.4 min, within the plan's 45 and the
+       specification's 30, but 42.5 to 54 min in the runs before, **pending** (ci_time)
    * - R12
      - The DAC acted in phi2 on the previous bit until the comparator resolved, costing int1 1 to
        1.5 ns that a clean-step settle bench does not see
      - medium
      - The DAC plates stay at vcm until rdy (dac cell, rdy from the comp cell)
      - settle1 with the clkgen, comp and dac cells (settling_int1)
-     - 8.79 / 10.29 ns at ss_cold / ss_hot, limit 11 ns
+     - 9.19 / 10.75 ns at ss_cold / ss_hot, limit 11 ns
    * - R13
      - With a -6 dBFS tone on during calibration, leakage through an input short of -50 / -40 dB
        gave 22 / 34 kHz of worst residual; a shunt across the 1 kohm sources gives about -20 dB
@@ -170,7 +170,7 @@ finding with no test or run of its own.
      - int1 step 0.7 V with the DAC part delayed, int2 step 0.4 V; design target 8 ns
      - settle1, settle2 at ss_cold and ss_hot (settling_int1, settling_int2; int1's own
        configuration, settling_int1_extracted)
-     - settle1 8.79 / 10.29 ns, settle2 8.88 / 9.28 ns, limit 11 ns; the 8 ns target missed at
+     - settle1 9.19 / 10.75 ns, settle2 8.85 / 9.22 ns, limit 11 ns; the 8 ns target missed at
        both slow corners
    * - S1
      - A dead lowpass mode could ship: both whole-circuit benches converted in bandpass; a summer
@@ -181,7 +181,7 @@ finding with no test or run of its own.
        200 clocks
      - whole_lp, every corner (lowpass_follow: correlation >= 0.5 with the right sign;
        lowpass_swing: peak x1 or x2 0.1 to 0.6 V)
-     - Correlation 0.945 to 0.958, peak swing 0.326 to 0.391 V
+     - Correlation 0.948 to 0.958, peak swing 0.330 to 0.362 V
    * - S2
      - The plan restarted a search on a change to lowpass: with g near 0, x1 changes sign at most
        once in 22 clocks where about 11 are needed, both windows are invalid, the search stops with
@@ -201,8 +201,8 @@ finding with no test or run of its own.
        residue
      - reset: reset_residue (every corner), reset_residue_mismatch (10 samples, tt); planted fault
        circuit_reset_short; tests/test_reset.py
-     - 0.0036 to 0.0081 FS at the four corners (before the fix 0.085 to 0.150 FS over 3 samples at
-       tt, schematic); 0.0062 to 0.0230 FS over 10 samples, 4 over 0.016 FS, **pending**
+     - 0.0035 to 0.0072 FS at the four corners (before the fix 0.085 to 0.150 FS over 3 samples at
+       tt, schematic); 0.0061 to 0.0229 FS over 10 samples, 4 over 0.016 FS, **pending**
        (reset_residue_mismatch): the OTAs'
        offset held as the reset opens (Integrators 14); the model's search fed each sample's
        residue ends at most 19.6 kHz off; the planted fault gives 0.82 to 1.00 FS (schematic)
@@ -224,7 +224,7 @@ finding with no test or run of its own.
      - Clocks from clkgen, v and rdy from comp, plates from dac, ffsum as the load, 11 idle clocks
        before the step (LEYRA design notes, Whole circuit and benches 14 and 17)
      - settle1, settle2 at ss_cold and ss_hot (settling_int1, settling_int2)
-     - settle1 8.79 / 10.29 ns, settle2 8.88 / 9.28 ns; plates at half step about 1.1 ns after p2
+     - settle1 9.19 / 10.75 ns, settle2 8.85 / 9.22 ns; plates at half step about 1.1 ns after p2
        at ss_hot
    * - D4
      - The OTAs' DC gain was back-computed from the rings' leaks (60.6 to 70.7 dB) against the
@@ -268,8 +268,8 @@ finding with no test or run of its own.
        design notes, Layout 10)
      - resonance (resonance, resonance_mismatch, model_agreement); tests/test_model.py TestNotch
        test_trim_bits_as_measured
-     - Bits 1.27, 2.23, 4.14, 7.96, 16 LSB at tt, every step upward; model_agreement 0.20 to
-       2.22 kHz, resonance 1.85 to 5.95 kHz at the four corners, 0.65 to 15.48 kHz over 10 samples
+     - Bits 1.27, 2.23, 4.14, 7.97, 16 LSB at tt, every step upward; model_agreement 0.23 to
+       4.90 kHz, resonance 1.80 to 5.63 kHz at the four corners, 0.76 to 9.61 kHz over 10 samples
    * - D9
      - An independent reimplementation of the search agreed on every final code (800 random
        searches, 2,889 grid cases) and found five slips in the model: the reset residue applied in

@@ -32,15 +32,15 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 
 | row | limit | figure | corners | bench | source |
 |---|---|---|---|---|---|
-| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 37.83 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
+| whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 37.80 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
 | whole_decisions: top two trim decisions equal to the model's | 2 | 2 at every corner | all four | whole | extracted + logic vs model |
-| whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.375 to 0.393 V | all four | whole | extracted |
-| resonance: calibrated resonance error | <= 30 kHz | 1.85 to 5.95 kHz | all four | resonance | extracted (code from the model) |
-| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 0.65 to 15.48 kHz | tt | resonance | extracted |
-| model_agreement: model vs transistor resonance | <= 10 kHz | 0.20 to 2.22 kHz | all four | resonance | model and extracted |
-| settling_int1, 0.1 % | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
-| settling_int1_extracted (int1 configuration) | <= 11 ns | 8.79 / 10.29 ns | ss_cold / ss_hot | settle1 | extracted |
-| settling_int2, 0.1 % | <= 11 ns | 8.88 / 9.28 ns | ss_cold / ss_hot | settle2 | extracted |
+| whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.373 to 0.398 V | all four | whole | extracted |
+| resonance: calibrated resonance error | <= 30 kHz | 1.80 to 5.63 kHz | all four | resonance | extracted (code from the model) |
+| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 0.76 to 9.61 kHz | tt | resonance | extracted |
+| model_agreement: model vs transistor resonance | <= 10 kHz | 0.23 to 4.90 kHz | all four | resonance | model and extracted |
+| settling_int1, 0.1 % | <= 11 ns | 9.19 / 10.75 ns | ss_cold / ss_hot | settle1 | extracted |
+| settling_int1_extracted (int1 configuration) | <= 11 ns | 9.19 / 10.75 ns | ss_cold / ss_hot | settle1 | extracted |
+| settling_int2, 0.1 % | <= 11 ns | 8.85 / 9.22 ns | ss_cold / ss_hot | settle2 | extracted |
 | stability, int1 / int2, worse phase | >= 60 deg | 63.3 deg (int1, ff_hot), 77.3 deg (int2, ss_cold) worst | all four | stab | extracted |
 | cmfb_stability, int1 / int2 | >= 45 deg | 48.1 deg (int1, ss_cold), 73.8 deg (int2, ff_hot) worst | all four | stab | extracted |
 | startup: en to currents and output common modes settled | <= 500 ns | 200.5 to 325.5 ns | all four | startup | extracted |
@@ -48,22 +48,22 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | powerdown_current, clock stopped | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |
 | logic_bench: cases failing against the model | 0 | 0 of 44 | tt (no corners) | logic | Icarus vs model |
 | int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2910 fF of wiring | | int1 configuration | layout |
-| reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0036 to 0.0081 FS | all four | reset | extracted |
-| reset_residue_mismatch (own row): the same, 10 seeds | <= 0.016 FS | 0.0062 to 0.0230 FS: **missed** at 4 of 10, pending | tt | reset | extracted |
-| lowpass_follow (own row): bitstream follows a 500 kHz -6 dBFS tone | >= 0.5 | 0.945 to 0.958 | all four | whole_lp | extracted + logic |
-| lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.326 to 0.391 V | all four | whole_lp | extracted |
+| reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0035 to 0.0072 FS (ss_cold on gear: trap stops there) | all four | reset | extracted |
+| reset_residue_mismatch (own row): the same, 10 seeds | <= 0.016 FS | 0.0061 to 0.0229 FS: **missed** at 4 of 10, pending | tt | reset | extracted |
+| lowpass_follow (own row): bitstream follows a 500 kHz -6 dBFS tone | >= 0.5 | 0.948 to 0.958 | all four | whole_lp | extracted + logic |
+| lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.330 to 0.362 V | all four | whole_lp | extracted |
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
-| mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.421 V / 4 clocks | tt | mode_change | extracted + logic |
-| sndr_bandpass: SNDR in 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | >= 55 dB | 57.29 / 56.02 / 56.98 / 56.81 dB (tt / ss_cold / ss_hot / ff_hot) | all four | model | model, block parameters at each corner (int1 extracted) |
+| mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.424 V / 4 clocks | tt | mode_change | extracted + logic |
+| sndr_bandpass: SNDR in 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | >= 55 dB | 57.51 / 55.58 / 56.46 / 56.35 dB (tt / ss_cold / ss_hot / ff_hot) | all four | model | model, block parameters at each corner (int1 extracted) |
 | cal_time: enable to cal_done | <= 40 us | 17.175 us | all four | model | model |
-| sndr_lowpass (stretch): the same in lowpass, 1 MHz | >= 50 dB | 47.10 to 47.27 dB: **missed**, a stretch row (48.6 dB with the NTF poles moved through k1, k2) | all four | model | model |
+| sndr_lowpass (stretch): the same in lowpass, 1 MHz | >= 50 dB | 46.82 to 47.29 dB: **missed**, a stretch row (48.6 dB with the NTF poles moved through k1, k2) | all four | model | model |
 | comparator_offset (own row): comparator offset, 3 sigma over 16 draws a sample | <= 5.1 mV | 3.73 / 6.02 mV: **missed** in one of two samples, pending | tt, 2 samples | comp_offset | schematic |
 | logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL |
 | flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
-measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.6 kHz at
-ss_cold, -118.7 kHz at ss_hot, -144.8 kHz at ff_hot, -147.5 to -109.3 kHz over the 10 mismatch
+measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.4 kHz at
+ss_cold, -119.2 kHz at ss_hot, -144.8 kHz at ff_hot, -147.5 to -109.4 kHz over the 10 mismatch
 seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from about 2.00 to 1.96;
 the search moves the code to 19 or 20. The model takes each trim bit's weight as measured on the
 extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
@@ -124,17 +124,19 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 1.34 to 1.58 CPU s (tt 1.43 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
-| the same, in the CI run before on the same circuit | 1.92 to 2.17 CPU s | whole, CI run of 2026-12-21 that failed on the first model fault |
-| whole_typ (1104 clocks at tt), the longest bench | 2018 s (34 min; 1.83 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 0.97 to 1.09 CPU s (tt 1.01 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
+| the same, in the CI run of the landing before (OTA 1's zero resistors at 304 ohm) | 1.34 to 1.58 CPU s | whole, CI run of 2026-12-21 |
+| whole_typ (1104 clocks at tt), the longest bench | 1231 s (20.5 min; 1.12 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
 | the model bench, one corner | about 3 min, 7 CPU min (three simulations at a time) | model at tt, by hand |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 2128 s for its benches, 365 s for its three planted faults | last CI run of 2026-12-21 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 42.5 min (2550 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the run before: about 50 min, and 47 min the stop before) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 1377 s for its benches, 231 s for its three planted faults | last CI run of 2026-12-21 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 27.4 min (1643 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the landing before: 42.5 min) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
 
-The specification aims CI at 30 minutes and the plan at 45; the last CI run took 42.5, set by
-whole_typ, because the row asks for 1024 clocks on transistors. The same circuit's clock took 1.3 to
-2.8 CPU seconds from one CI run to the next, with the machine's load; the figures above are the last
-run's. Merging the extraction's fingers (290 to 104 PSP devices in int1) and the KLU solver cut a
-clock by about a fifth; the settings that would cut more move the fitted leaks or, in whole_typ, the
-SNDR by more than 1 dB (LEYRA design notes, Whole circuit and benches 12 and 19).
+The specification aims CI at 30 minutes and the plan at 45; the last CI run took 27.4, set by
+whole_typ, because the row asks for 1024 clocks on transistors. The same circuit's clock took 1.0 to
+2.8 CPU seconds from one CI run to the next, with the machine's load, so a run on a busier machine
+takes up to twice as long; the figures above are the last run's. Merging the extraction's fingers
+(290 to 104 PSP devices in int1) and the KLU solver cut a clock by about a fifth; the settings that
+would cut more move the fitted leaks or, in whole_typ, the SNDR by more than 1 dB (LEYRA design
+notes, Whole circuit and benches 12 and 19).
+
 Each bench's `minutes` is set from its measured time with margin (whole_typ: 120).

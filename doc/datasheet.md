@@ -78,47 +78,48 @@ searches again.
 ## Results
 
 From the last CI run of 2026-12-21 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
-signoff/leyra.toml), int1 extracted (Magic's netlist, fingers merged), at tt / ss_cold / ss_hot / ff_hot.
+signoff/leyra.toml), int1 extracted (Magic's netlist with fingers merged; stab Magic's netlist as
+written, a device a finger), at tt / ss_cold / ss_hot / ff_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|
-| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 37.83 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
+| SNDR, whole circuit, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | 37.80 dB (code 16) | | | | >= 26 dB (tt) | whole_typ, extracted + logic |
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
-| peak integrator swing converting -6 dBFS, x1 / x2 | 0.393 / 0.219 V | 0.376 / 0.212 V | 0.375 / 0.210 V | 0.385 / 0.221 V | 0.1 to 0.6 V | whole |
+| peak integrator swing converting -6 dBFS, x1 / x2 | 0.398 / 0.219 V | 0.378 / 0.212 V | 0.373 / 0.210 V | 0.391 / 0.221 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| CPU seconds of one whole-circuit clock (every core busy) | 1.43 | 1.44 | 1.34 | 1.58 | | whole |
-| untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.6 kHz | -118.7 kHz | -144.8 kHz | | resonance, model |
+| CPU seconds of one whole-circuit clock (every core busy) | 1.01 | 1.02 | 0.97 | 1.09 | | whole |
+| untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.4 kHz | -119.2 kHz | -144.8 kHz | | resonance, model |
 | trim code found (model's search) | 19 | 19 | 19 | 20 | | resonance, model |
-| calibrated resonance error | 1.85 kHz | 5.95 kHz | 2.48 kHz | 4.11 kHz | <= 30 kHz | resonance, extracted |
-| the same, 10 mismatch seeds (codes 19 and 20) | 0.65 to 15.48 kHz | | | | <= 30 kHz | resonance, extracted |
-| model against transistors, resonance | 0.50 kHz | 2.22 kHz | 0.58 kHz | 0.20 kHz | <= 10 kHz | resonance |
-| reset residue at the kick (largest of x1, x2) | 0.0036 FS | 0.0081 FS | 0.0048 FS | 0.0049 FS | <= 0.016 FS (own row) | reset, extracted |
-| the same, 10 mismatch seeds | 0.0062 to 0.0230 FS (4 over, pending) | | | | <= 0.016 FS | reset, extracted |
-| settling to 0.1 %, int1, 0.67 V step | | 8.79 ns | 10.29 ns | | <= 11 ns (ss) | settle1, extracted |
-| settling to 0.1 %, int2 | | 8.88 ns | 9.28 ns | | <= 11 ns (ss) | settle2, extracted |
+| calibrated resonance error | 1.80 kHz | 5.63 kHz | 2.73 kHz | 3.85 kHz | <= 30 kHz | resonance, extracted |
+| the same, 10 mismatch seeds (codes 19 and 20) | 0.76 to 9.61 kHz | | | | <= 30 kHz | resonance, extracted |
+| model against transistors, resonance | 0.46 kHz | 4.90 kHz | 1.44 kHz | 0.23 kHz | <= 10 kHz | resonance |
+| reset residue at the kick (largest of x1, x2) | 0.0035 FS | 0.0072 FS (gear) | 0.0046 FS | 0.0049 FS | <= 0.016 FS (own row) | reset, extracted |
+| the same, 10 mismatch seeds | 0.0061 to 0.0229 FS (4 over, pending) | | | | <= 0.016 FS | reset, extracted |
+| settling to 0.1 %, int1, 0.67 V step | | 9.19 ns | 10.75 ns | | <= 11 ns (ss) | settle1, extracted |
+| settling to 0.1 %, int2 | | 8.85 ns | 9.22 ns | | <= 11 ns (ss) | settle2, extracted |
 | phase margin int1 / int2, worse phase | 67.7 / 95.2 | 77.8 / 77.3 | 73.2 / 99.1 | 63.3 / 92.1 deg | >= 60 deg | stab, extracted |
 | CMFB phase margin int1 / int2 | 48.9 / 76.9 | 48.1 / 83.0 | 52.7 / 80.6 | 50.1 / 73.8 deg | >= 45 deg | stab, extracted |
 | start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 275.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
-| supply current enabled (start-up bench, clock running, cal) | 4.56 mA | 4.15 mA | 4.27 mA | 4.93 mA | | startup |
+| supply current enabled (start-up bench, clock running, cal) | 4.57 mA | 4.15 mA | 4.27 mA | 4.94 mA | | startup |
 | supply power converting | 5.51 mW | | | | <= 6.5 mW (tt) | power, extracted |
 | power-down current, clock stopped | | | | 2.05 uA | <= 3 uA (ff_hot) | pd, extracted |
-| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.945 | 0.950 | 0.955 | 0.958 | >= 0.5 (own row) | whole_lp, extracted |
-| lowpass: peak x1 / x2 | 0.391 / 0.269 V | 0.326 / 0.193 V | 0.365 / 0.204 V | 0.326 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
-| mode change while enabled: peak after it, clocks to cal_done | 0.421 V, 4 | | | | own rows | mode_change, extracted |
+| lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.948 | 0.950 | 0.955 | 0.958 | >= 0.5 (own row) | whole_lp, extracted |
+| lowpass: peak x1 / x2 | 0.346 / 0.175 V | 0.330 / 0.193 V | 0.362 / 0.204 V | 0.333 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
+| mode change while enabled: peak after it, clocks to cal_done | 0.424 V, 4 | | | | own rows | mode_change, extracted |
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
 | logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus) |
 | logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD) |
 | int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
-| bandpass SNDR, 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | 57.29 dB | 56.02 dB | 56.98 dB | 56.81 dB | >= 55 dB | model, block parameters at each corner |
-| lowpass SNDR, 1 MHz, -6 dBFS, lowest of 3 tones and 3 seeds (stretch) | 47.21 dB | 47.17 dB | 47.27 dB | 47.10 dB | >= 50 dB (stretch, missed) | model |
+| bandpass SNDR, 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | 57.51 dB | 55.58 dB | 56.46 dB | 56.35 dB | >= 55 dB | model, block parameters at each corner |
+| lowpass SNDR, 1 MHz, -6 dBFS, lowest of 3 tones and 3 seeds (stretch) | 47.19 dB | 47.27 dB | 47.29 dB | 46.82 dB | >= 50 dB (stretch, missed) | model |
 | enable to cal_done | 17.175 us | 17.175 us | 17.175 us | 17.175 us | <= 40 us | model |
 | trim code found (model, 3 mismatch seeds) | 19 | 19 | 19 | 20 | | model |
-| in-band thermal noise, input-referred (estimate from .noise) | 1.39e-8 V^2 | 1.03e-8 V^2 | 1.46e-8 V^2 | 1.87e-8 V^2 | | model bench, schematic + extracted |
-| input branch HD3 at -6 dBFS, 10.67 MHz | -72.4 dBc | -59.1 dBc | -65.3 dBc | -84.4 dBc | | model bench, extracted |
+| in-band thermal noise, input-referred (estimate from .noise) | 1.38e-8 V^2 | 1.03e-8 V^2 | 1.45e-8 V^2 | 1.85e-8 V^2 | | model bench, schematic + extracted |
+| input branch HD3 at -6 dBFS, 10.67 MHz | -72.5 dBc | -59.1 dBc | -65.2 dBc | -84.9 dBc | | model bench, extracted |
 | comparator offset, 3 sigma over 16 draws, two samples | 3.73 / 6.02 mV | | | | <= 5.1 mV (own row, pending) | comp_offset, schematic |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
-7.96 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
+7.97 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
 
 The stability bench breaks OTA 1's loop at its output devices in int1's extracted netlist, as
 Magic writes it with a device a finger; the other benches take the same netlist with each device's
@@ -132,8 +133,9 @@ ss_cold (103 to 110 dB at tt and ff_hot with the first-cut input gate); input br
 
 Open (listed in the pending list of the sign-off configuration): the comparator's offset over its
 budget in one of two mismatch samples, the reset residue over mismatch (4 of 10 samples), the input
-branch's HD3 and the OTAs' DC gain against their design targets, and the CI time. The lowpass SNDR
-is a stretch row: 47.1 to 47.3 dB against 50 dB; the NTF poles set through k1 and k2 reach 48.6 dB
+branch's HD3 and the OTAs' DC gain against their design targets, OTA 1's CMFB margin at one crossed
+corner, and the CI time. The lowpass SNDR
+is a stretch row: 46.8 to 47.3 dB against 50 dB; the NTF poles set through k1 and k2 reach 48.6 dB
 in the model (LEYRA loop model, Lowpass).
 
 ## Curves

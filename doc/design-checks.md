@@ -85,6 +85,12 @@ through the 1 kohm source, is the next suspect) is left to find. At fs/4 the thi
 tone within about 17 kHz of 10 MHz folds into the 100 kHz band unshaped, so at ss_cold it bears on
 the bandpass SNDR row; it stays on the pending list (design_check_hd3).
 
+Rerun at ss_cold on 2026-12-21 (`signoff sim checks/checks.toml branch --corner ss_cold`), with
+OTA 1's zero resistors at 455 ohm and at 304 ohm: neither run found its operating point ("Transient
+op failed, timestep too small", trouble with node vcm), so the check printed no figure. The model
+bench's branch deck on the extracted int1 gives -59.1 dBc at ss_cold in the CI runs before and
+after the change (datasheet).
+
 ## One seed, the same device values in two decks (resonance, mismatch run at tt)
 
 The resonance bench runs two decks on one netlist (the coefficient rings and the ring at the

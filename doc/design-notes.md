@@ -131,7 +131,11 @@ each block.
 
     A larger Rz slows phase 2, which sets int1's settling: the tail's time constant at ss_hot goes
     from 1.35 to 1.43 ns with 455 ohm, and settle1 on Magic's netlist from 10.38 to 10.84 ns. We
-    took 455 ohm, which keeps settle1 a quarter of a nanosecond inside its row. At the crossed
+    took 455 ohm, which keeps settle1 a quarter of a nanosecond inside its row. The slower transfer
+    costs the loop model 0.44 dB of bandpass SNDR at ss_cold (56.02 to 55.58 dB, the CI runs of the
+    two landings; the row's 55 dB holds) and 0.28 dB of the lowpass stretch figure at ff_hot (47.10
+    to 46.82 dB): the largest of int1's errors at the end of the phase over the corners grew from
+    3.1e-4 to 5.4e-4 FS of the deck's step (ss_hot). At the crossed
     corner x_ff_cold_hv (ff, 1.26 V, -20 C) the CMFB margin is 44.96 deg with 455 ohm (42.7 with
     304 ohm and 46.1 with 532 ohm, each set in the same extracted netlist), listed in the pending
     list. With 304 ohm the wiring of the CMFB's own nets (cm, vctl, rxa, rxb, ry, dm) cost 13.5 deg

@@ -71,7 +71,7 @@ what that phase leaves behind is taken as its per-clock sample:
 - n_x2: Ci2's voltage in phase 1 and Cc's charge at its phase-2 reset.
 
 Half of n_in's kT/C (phase 2's switch noise) is counted in n_x1. At tt the in-band, input-referred
-split is n_in 0.31, n_x1 9.05, n_x2 4.51 (1e-9 V^2), 1.4e-8 V^2 in all: 1.7 times the
+split is n_in 0.31, n_x1 9.03, n_x2 4.42 (1e-9 V^2), 1.4e-8 V^2 in all: 1.7 times the
 architecture's 8e-9 budget (thermal SNR about 63.5 dB at -6 dBFS). n_x1 is half Ci1's phase-2 noise
 and half the g branch. Halving or doubling the DC helpers of the held phases moved the figures by at
 most 3 %.
@@ -102,31 +102,30 @@ from .noise.
 
 | corner | sndr_bp_db (lowest) | sndr_lp_db (stretch) | cal_time_us | code | leak1 / leak2 | HD3 (branch) | in-band noise (estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.29 | 47.21 | 17.175 | 19 | 0.00208 / 0.00044 | -72.4 dBc | 1.39e-8 V^2 |
-| ss_cold | 56.02 | 47.17 | 17.175 | 19 | 0.00156 / -0.00054 | -59.1 dBc | 1.03e-8 V^2 |
-| ss_hot | 56.98 | 47.27 | 17.175 | 19 | 0.00263 / -0.00028 | -65.3 dBc | 1.46e-8 V^2 |
-| ff_hot | 56.81 | 47.10 | 17.175 | 20 | 0.00329 / 0.00087 | -84.4 dBc | 1.87e-8 V^2 |
+| tt | 57.51 | 47.19 | 17.175 | 19 | 0.00208 / 0.00042 | -72.5 dBc | 1.38e-8 V^2 |
+| ss_cold | 55.58 | 47.27 | 17.175 | 19 | 0.00160 / -0.00057 | -59.1 dBc | 1.03e-8 V^2 |
+| ss_hot | 56.46 | 47.29 | 17.175 | 19 | 0.00261 / -0.00030 | -65.2 dBc | 1.45e-8 V^2 |
+| ff_hot | 56.35 | 46.82 | 17.175 | 20 | 0.00335 / 0.00089 | -84.9 dBc | 1.85e-8 V^2 |
 
 - The lowest bandpass figure sits at 10.010 MHz, the tone within 15 kHz of 10 MHz, at every corner.
   At ss_cold the branch's HD3 (-59 dBc) folds into the band there; at ff_hot the larger leaks and
   noise take their share.
 - cal_time is the same at every corner: no window was retried, and the wait, the windows and the
   resets are counted in clocks.
-- The ideal loop gives 59.5 to 64.3 dB at these three tones (model, g = 2 exactly, no leak); the
-  blocks take 1.5 to 3.5 dB of that. The architecture's design target was 57 dB at every corner;
-  ss_cold, ss_hot and ff_hot fall 0.02 to 0.98 dB short of it, the row's 55 dB holds with 1.0 dB to
-  spare.
+- The ideal loop gives 59.5 to 64.3 dB at these three tones (model, g = 2 exactly, no leak). The
+  architecture's design target was 57 dB at every corner; ss_cold, ss_hot and ff_hot fall 0.54 to
+  1.42 dB short of it, and the row's 55 dB holds with 0.58 dB to spare.
 - Settling, from the settle decks' copies: the error left at the end of the phase for the deck's
-  step is 6e-6 to 3.1e-4 FS (int1) and 2.0e-4 to 6.7e-4 FS (int2). The copies' own t_ns (100 ps
-  maximum step) was 7.61 / 8.78 / 10.28 / 7.78 ns (int1) and 6.39 / 8.86 / 9.27 / 11.74 ns (int2)
+  step is 3.2e-5 to 5.4e-4 FS (int1) and 2.1e-4 to 6.8e-4 FS (int2). The copies' own t_ns (100 ps
+  maximum step) was 8.05 / 9.18 / 10.74 / 8.20 ns (int1) and 6.36 / 8.83 / 9.20 / 11.75 ns (int2)
   at tt / ss_cold / ss_hot / ff_hot; the settling rows hold the ss corners only, where the settle
-  benches give 8.79 / 10.29 and 8.88 / 9.28 ns. int2's 11.74 ns at ff_hot is not a row's corner and
+  benches give 9.19 / 10.75 and 8.85 / 9.22 ns. int2's 11.75 ns at ff_hot is not a row's corner and
   has not been traced; the model takes its end error as it is.
 
 ## Lowpass: NTF poles through k1 and k2
 
 The lowpass stretch row (50 dB in 1 MHz) is out of reach of this loop at -6 dBFS. With the drawn
-summer (su 0.4, s2 +2) the model gives 47.1 to 47.3 dB at the corners. `make model` sweeps the
+summer (su 0.4, s2 +2) the model gives 46.8 to 47.3 dB at the corners. `make model` sweeps the
 summer's weights: su (ku against k1, the quantiser's gain) 0.2 to 0.8 and s2 (k2 against k1, the NTF
 poles) 1 to 3. The best pair, su 0.4 and s2 1.5, gives 48.6 dB at three tones with leaks from
 70 dB gain (32768 clocks; 48.0 dB with the drawn pair in the same run). We keep the drawn summer:
