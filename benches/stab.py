@@ -188,6 +188,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sr.BenchError, StabError, OSError) as e:
+    except (sr.BenchError, ValueError, OSError) as e:
         print(f"stab: {e}", file=sys.stderr)
         sys.exit(1)

@@ -419,7 +419,10 @@ Whole-core settings, shared by the ring decks and the whole bench: trapezoidal i
 trtol to 1 for the XSPICE bridges and the co-simulated logic), and KLU; they keep a whole-core clock
 near a few seconds. The maximum step is 1 ns, since the 0.1 ns print step would otherwise cap it.
 The check of these settings against gear with reltol 1e-4 on the same rings is in the LEYRA design
-notes, Whole circuit and benches 2, 3, 12 and 19.
+notes, Whole circuit and benches 2, 3, 12 and 19. The reset bench reruns its ring on gear at reltol
+1e-3 when trap stops on its step ("Timestep too small"; at ss_cold it does), says so in its output,
+and fails if gear stops too; gear and trap agree within 1.1e-4 FS where both run (LEYRA design
+notes, Whole circuit and benches 20).
 
 ### whole (rows whole_decisions, whole_overload, whole_v_sampling)
 
