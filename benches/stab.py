@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -51,14 +50,6 @@ def subckt(text, name):
     return body
 
 
-def _value(text):
-    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", text)
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    if not m or m.group(2).lower() not in scale:
-        raise StabError(f"unreadable number {text!r}")
-    return float(m.group(1)) * scale[m.group(2).lower()]
-
-
 def device(line):
     """(name, nets, model, params) of an X line"""
     w = line.split()
@@ -71,9 +62,9 @@ def signature(nets, model, par):
     """(what identifies a device whatever the extraction calls it, its size): fingers share the first"""
     if "mos" in model:
         d, g, s, b = nets
-        return (model, g, tuple(sorted((d, s))), b, round(_value(par["l"]) * 1e9)), _value(par["w"])
+        return (model, g, tuple(sorted((d, s))), b, round(pexmerge.value(par["l"]) * 1e9)), pexmerge.value(par["w"])
     if model == "cap_cmim":
-        return (model, tuple(nets)), _value(par["w"]) * _value(par["l"]) * float(par.get("m", 1))
+        return (model, tuple(nets)), pexmerge.value(par["w"]) * pexmerge.value(par["l"]) * float(par.get("m", 1))
     raise StabError(f"no signature for model {model}")
 
 

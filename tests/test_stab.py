@@ -84,7 +84,7 @@ class TestOpenExtractedFails(unittest.TestCase):
 
     def test_a_garbled_size(self):
         bad = text(CASE).replace("w=144u l=0.3u", "w=14x4u l=0.3u")
-        with self.assertRaisesRegex(stab.StabError, "unreadable number"):
+        with self.assertRaisesRegex(ValueError, "unreadable number"):
             stab.open_extracted(bad, side())
 
     def test_no_int1(self):
