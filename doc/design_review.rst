@@ -8,7 +8,8 @@ run that covers it, with the row that holds it:
   equations;
 - D1 to D7: the same review of the first landing, each shown by simulating the landed cells; D8 was
   found later, on the extracted int1; D9 by an independent reimplementation of the search, D10 by
-  the comparator's mismatch run;
+  the comparator's mismatch run, D11 by the stability bench on the drawn int1, D12 by the
+  power-down bench;
 - S1, S2: a second reading of the plan and the specification (no simulation went into finding
   them).
 
@@ -299,3 +300,10 @@ finding with no test or run of its own.
      - stab on the extracted netlist; OTA 1's Rz 455 ohm (LEYRA design notes, Integrators 16)
      - stab, settle1
      - 63.3 deg at ff_hot; CMFB 48.1 deg; settle1 10.75 ns
+   * - D12
+     - Power-down row counts vdd alone; a bias source left on with en low sinks its 10 uA into the
+       shunted ibias pin
+     - medium
+     - Datasheet: source off with en; the row names what it counts
+     - pd
+     - 2.05 uA from vdd at ff_hot

@@ -45,7 +45,7 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | cmfb_stability, int1 / int2 | >= 45 deg | 48.1 deg (int1, ss_cold), 73.8 deg (int2, ff_hot) worst | all four | stab | extracted |
 | startup: en to currents and output common modes settled | <= 500 ns | 200.5 to 325.5 ns | all four | startup | extracted |
 | power, converting | <= 6.5 mW | 5.51 mW | tt | power | extracted |
-| powerdown_current, clock stopped | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |
+| powerdown_current from vdd, clock stopped (the bias source and the vrefp and vrefn pins not counted) | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |
 | logic_bench: cases failing against the model | 0 | 0 of 44 | tt (no corners) | logic | Icarus vs model |
 | int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2910 fF of wiring | | int1 configuration | layout |
 | reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0035 to 0.0072 FS (ss_cold on gear: trap stops there) | all four | reset | extracted |

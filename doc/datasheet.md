@@ -35,7 +35,7 @@ reference-switch DAC feeds v back into int1 once the comparator is ready.
 |---|---|---|
 | inp, inn | in | IF input, common mode 0.6 V, 0 dBFS = 0.5 V differential peak; sampled on 0.2 pF a side (Cs1), through series switches that open in calibration |
 | vrefp, vrefn | in | 0.85 V / 0.35 V; 10 pF on chip each; a DAC plate takes about 50 fC a clock |
-| ibias | in | 10 uA into the pin; the pin sits at about 0.6 V |
+| ibias | in | 10 uA into the pin; the pin sits at about 0.6 V. Turn the source off while en is low: in power-down the pin is shunted to vss and sinks all that the source gives |
 | phi1, phi2 | in | 40 MHz two-phase non-overlapping clock, gap >= 0.5 ns |
 | en | in | 1 converts; 0 powers down at once (the clock may be stopped; the completed code is kept) |
 | mode | in | 0 bandpass, 1 lowpass |
@@ -102,7 +102,7 @@ written, a device a finger), at tt / ss_cold / ss_hot / ff_hot.
 | start-up, en to currents and common modes settled | 225.5 ns | 325.5 ns | 275.5 ns | 200.5 ns | <= 500 ns | startup, extracted |
 | supply current enabled (start-up bench, clock running, cal) | 4.57 mA | 4.15 mA | 4.27 mA | 4.94 mA | | startup |
 | supply power converting | 5.51 mW | | | | <= 6.5 mW (tt) | power, extracted |
-| power-down current, clock stopped | | | | 2.05 uA | <= 3 uA (ff_hot) | pd, extracted |
+| power-down current from vdd, clock stopped (the bias source and the vrefp and vrefn pins not counted) | | | | 2.05 uA | <= 3 uA (ff_hot) | pd, extracted |
 | lowpass: bitstream follows a -6 dBFS 500 kHz tone (correlation) | 0.948 | 0.950 | 0.955 | 0.958 | >= 0.5 (own row) | whole_lp, extracted |
 | lowpass: peak x1 / x2 | 0.346 / 0.175 V | 0.330 / 0.193 V | 0.362 / 0.204 V | 0.333 / 0.188 V | 0.1 to 0.6 V (own row) | whole_lp |
 | mode change while enabled: peak after it, clocks to cal_done | 0.424 V, 4 | | | | own rows | mode_change, extracted |

@@ -390,9 +390,10 @@ both common modes settle within 0.1 V of 0.6 V: with the OTAs unbiased the curre
 
 The core is enabled for 200 ns with the clock stopped (alive: it must draw more than 0.5 mA), then
 en falls and the clock stays stopped; the vdd current is averaged over the last 500 ns of 3 us, once
-the on-chip decoupling has settled. The logic's outputs are bench sources at the levels that the
-logic holds in OFF (cal 1, rst 1, kick 0, trim 16). The supply ramps up over 20 ns: with vdd on at
-t = 0 the operating point failed at tt, -20 C (Crossed corners, above).
+the on-chip decoupling has settled. The bias source hangs on a supply of its own, and vrefp and
+vrefn are not read: the figure is vdd alone. The logic's outputs are bench sources at the levels
+that the logic holds in OFF (cal 1, rst 1, kick 0, trim 16). The supply ramps up over 20 ns: with
+vdd on at t = 0 the operating point failed at tt, -20 C (Crossed corners, above).
 
 ### ring (body of the resonance, whole and reset benches)
 
