@@ -144,9 +144,10 @@ finding with no test or run of its own.
        in whole_typ (SNDR 2.6 dB off); each bench's minutes from its measured time (LEYRA design
        notes, Whole circuit and benches 12 and 19)
      - whole prints cpu_s_per_clock; the CI run's times (README, Timing)
-     - 0.97 to 1.09 CPU s a clock with every core busy in the last CI run (1.3 to 2.8 s in the
-       runs before, with the machine's load); CI 27.4 min, within the plan's 45 and the
-       specification's 30, but 42.5 to 54 min in the runs before, **pending** (ci_time)
+     - 1.05 to 1.13 CPU s a clock with every core busy in the CI run on 668c8d2 (1.3 to 2.8 s in
+       the runs before 3849538, with the machine's load); CI 27.4, 28.8 and 30.1 min in the last
+       three runs, within the plan's 45 and about the specification's 30, but 42.5 to 54 min in the
+       runs before, **pending** (ci_time)
    * - R12
      - The DAC acted in phi2 on the previous bit until the comparator resolved, costing int1 1 to
        1.5 ns that a clean-step settle bench does not see

@@ -124,17 +124,17 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 0.97 to 1.09 CPU s (tt 1.01 s) with every core busy | whole at the four corners, last CI run of 2026-12-21 |
-| the same, in the CI run of the landing before (OTA 1's zero resistors at 304 ohm) | 1.34 to 1.58 CPU s | whole, CI run of 2026-12-21 |
-| whole_typ (1104 clocks at tt), the longest bench | 1231 s (20.5 min; 1.12 s a clock) | whole_typ at tt, last CI run of 2026-12-21 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 1.05 to 1.13 CPU s (tt 1.06 s) with every core busy | whole at the four corners, CI run on 668c8d2 |
+| the same, with OTA 1's zero resistors at 304 ohm | 1.34 to 1.58 CPU s | whole, a CI run of 2026-12-21 before 3849538 |
+| whole_typ (1104 clocks at tt), the longest bench | 1324 s (22.1 min; 1.20 s a clock) | whole_typ at tt, CI run on 668c8d2 |
 | the model bench, one corner | about 3 min, 7 CPU min (three simulations at a time) | model at tt, by hand |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 1377 s for its benches, 231 s for its three planted faults | last CI run of 2026-12-21 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 27.4 min (1643 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (the landing before: 42.5 min) | `.ci/run` on a clean clone of main with an empty HOME, 2026-12-21 |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 1519 s for its benches, 245 s for its three planted faults | CI run on 668c8d2 |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 30.1 min (1805 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (27.4 min on 3849538, 28.8 min on 330c83f; 42.5 min with the 304 ohm zero resistors) | `.ci/run` on a clean clone of main with an empty HOME, on 668c8d2 |
 
-The specification aims CI at 30 minutes and the plan at 45; the last CI run took 27.4, set by
-whole_typ, because the row asks for 1024 clocks on transistors. The same circuit's clock took 1.0 to
-2.8 CPU seconds from one CI run to the next, with the machine's load, so a run on a busier machine
-takes up to twice as long; the figures above are the last run's. Merging the extraction's fingers
+The specification aims CI at 30 minutes and the plan at 45; the last three CI runs took 27.4, 28.8
+and 30.1 min, set by whole_typ, because the row asks for 1024 clocks on transistors. The same
+circuit's clock took 1.0 to 2.8 CPU seconds from one CI run to the next, with the machine's load, so
+a run on a busier machine takes up to twice as long; the figures above name their run. Merging the extraction's fingers
 (290 to 104 PSP devices in int1) and the KLU solver cut a clock by about a fifth; the settings that
 would cut more move the fitted leaks or, in whole_typ, the SNDR by more than 1 dB (LEYRA design
 notes, Whole circuit and benches 12 and 19).
