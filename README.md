@@ -134,9 +134,9 @@ side by side under `signoff run`, and the two configurations run side by side un
 The specification aims CI at 30 minutes and the plan at 45; the last three CI runs took 27.4, 28.8
 and 30.1 min, set by whole_typ, because the row asks for 1024 clocks on transistors. The same
 circuit's clock took 1.0 to 2.8 CPU seconds from one CI run to the next, with the machine's load, so
-a run on a busier machine takes up to twice as long; the figures above name their run. Merging the extraction's fingers
-(290 to 104 PSP devices in int1) and the KLU solver cut a clock by about a fifth; the settings that
-would cut more move the fitted leaks or, in whole_typ, the SNDR by more than 1 dB (LEYRA design
-notes, Whole circuit and benches 12 and 19).
+a run on a busier machine takes up to twice as long; the figures above name their run. Merging the
+extraction's fingers (290 to 104 PSP devices in int1) and the KLU solver cut a clock by about a
+fifth; the settings that would cut more move the fitted leaks or, in whole_typ, the SNDR by more
+than 1 dB (LEYRA design notes, Whole circuit and benches 12 and 19).
 
 Each bench's `minutes` is set from its measured time with margin (whole_typ: 120).
