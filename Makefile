@@ -89,6 +89,7 @@ layout: gds
 # The GDS alone: a planted layout fault builds this, since extraction refuses a mismatch.
 gds: venv
 	$(PY) layout/int1.py $(BUILD)/layout/int1.gds
+	$(PY) layout/latchup.py $(BUILD)/layout/int1.gds
 
 # the layout plot
 layout-png: gds

@@ -9,7 +9,7 @@ run that covers it, with the row that holds it:
 - D1 to D7: the same review of the first landing, each shown by simulating the landed cells; D8 was
   found later, on the extracted int1; D9 by an independent reimplementation of the search, D10 by
   the comparator's mismatch run, D11 by the stability bench on the drawn int1, D12 by the
-  power-down bench;
+  power-down bench, D13 by a latch-up check of each part of the drawn int1's Activ;
 - S1, S2: a second reading of the plan and the specification (no simulation went into finding
   them).
 
@@ -308,3 +308,11 @@ finding with no test or run of its own.
      - Datasheet: source off with en; the row names what it counts
      - pd
      - 2.05 uA from vdd at ff_hot
+   * - D13
+     - Drawn int1: the top 1.15 um of XGHn's 20 um finger is 21.15 um from a substrate tie (LU.b);
+       the kit's deck passes it
+     - medium
+     - A tie column beside any finger that the row strip leaves out of reach (LEYRA design notes,
+       Layout 13)
+     - layout/latchup.py in ``make gds``; tests/test_latchup.py; drc, lvs
+     - 0 parts out of reach; DRC 0, LVS match

@@ -16,6 +16,7 @@ LABEL = 25
 PITCH = 0.6      # stubs within a slot
 TP = 0.8         # tracks and trunks: 0.5 um apart, a third of the coupling at minimum space
 GRID = 0.005
+LU = 20.0        # LU.a, LU.b: every part of a FET's Activ within 20 um of a tie
 
 top = gdstk.Cell("int1")
 
@@ -171,6 +172,19 @@ def taps(row, x0, x1, y0, net, ntype):
     stub(row, x0 + 0.3, y0 - 1.3, net, 3)
 
 
+def tie_column(x0, y0, y1, ntype):
+    """Tie column from the row strip up beside a device that the strip alone leaves out of LU reach"""
+    box(ACT, x0, y0 - 1.45, x0 + 0.3, y1)
+    box(MET[1], x0, y0 - 1.45, x0 + 0.3, y1)
+    if not ntype:
+        box(PSD, x0 - 0.03, y0 - 1.48, x0 + 0.33, y1 + 0.03)
+    y = y0 - 0.8
+    while y + 0.15 <= y1 - 0.07 + 1e-9:
+        sq(CONT, x0 + 0.15, y, 0.16)
+        y += 0.5
+    return x0 + 0.3
+
+
 def mos_row(name, y0, groups):
     """groups: [(well net or None, [device names])]; returns the row's top"""
     row = new_row(name)
@@ -187,7 +201,9 @@ def mos_row(name, y0, groups):
             elif model == "cap_cmim":
                 w, h = cap_col(row, X, y0, cap(nm))
             else:
-                w, h, _ = mos(row, X, y0, *(nm if isinstance(nm, tuple) else (nm,)))
+                w, h, (_, a1, wf) = mos(row, X, y0, *(nm if isinstance(nm, tuple) else (nm,)))
+                if wf + 1.15 > LU:  # the strip's edge 1.15 um below
+                    w = max(w, tie_column(a1 + 0.45, y0, y0 + wf, well is not None) + 0.25 - X)
             X += w
             height = max(height, h)
         if well is None:

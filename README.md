@@ -106,7 +106,7 @@ logic's flow bench), Python 3 with numpy, scipy, matplotlib and gdstk (requireme
 | folder | what |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota1, ota2, trim, int1, int2, ffsum, comp, dac, clkgen, leyra_core |
-| layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds), Magic's extraction of it with each device's fingers merged (layout/pexmerge.py, the netlist the benches simulate) and its plot |
+| layout/ | integrator 1 drawn by a gdstk script (`make layout`, build/layout/int1.gds), Magic's extraction of it with each device's fingers merged (layout/pexmerge.py, the netlist the benches simulate), its plot, and a check of each FET's reach to its ties that the build runs (LU.a, LU.b; layout/latchup.py) |
 | rtl/ | the calibration logic (SystemVerilog), its co-simulation wrapper, its self-checking bench and its reset bench |
 | flow/ | the logic's OpenROAD flow settings (ORFS design configuration, constraints) and its timing script |
 | model/ | the loop's difference equations with the blocks' impairments, and the calibration search (Python) |

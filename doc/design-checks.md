@@ -300,6 +300,11 @@ included. The decks themselves carry section labels only.
   merged (`make layout`).
 - int1.toml: int1 alone, with its layout and the same extracted netlist, judged by settle1; the
   planted layout fault is built by `make gds` and caught by LVS.
+- `make gds` also runs layout/latchup.py on the GDS, which fails the build on any part of a FET's
+  Activ farther than 20 um from a tie of its kind (LU.b: N+Activ outside NWell to a substrate tie;
+  LU.a: P+Activ in NWell to an NWell tie). It derives N+, P+ and the ties as the kit's deck does and
+  takes reach as a round distance. The kit's deck, which signoff's drc runs, flags an Activ only
+  when no part of it lies within reach, so a long finger with one end near a tie passes there.
 - crossed.toml: the crossed corners (Crossed corners, above) with each block's shortest bench, and
   the reset bench, which runs int1 and int2 on the whole core (ring and reset) for crossings where
   the settle benches find no operating point.

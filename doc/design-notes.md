@@ -564,3 +564,11 @@ load both integrators). The model meets sndr_bandpass and cal_time with the draw
    that the sign-off gives. The other benches keep the merged netlist for its speed (Whole
    circuit and benches 19); settle1 on Magic's netlist is about 0.1 ns slower (10.84 against
    10.75 ns at ss_hot, 455 ohm).
+13. **LU.b: the top 1.15 um of XGHn's finger lay 21.15 um from a substrate tie** (N+Activ 82.99,
+   131.59 to 84.17, 132.74 um). Cause: each row's only tie was the strip 1.15 um below its
+   actives, and XGHn (the phase-2 short, one 20 x 0.5 um finger) is the one device whose finger
+   reaches past 18.85 um. The kit's deck passed it, since part of that Activ lies within reach.
+   Fix: a device whose finger reaches beyond the strip gets a tie column beside it, joined to the
+   strip (layout/int1.py, tie_column). XGHn's fits in its slot's free margin, so nothing else
+   moved. `make gds` now fails on any part of a FET's Activ out of reach (layout/latchup.py).
+   Extracted: ogp 1.0 fF more to vss, x2n 0.45 fF, ogn 0.04 fF.
