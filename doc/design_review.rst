@@ -17,7 +17,7 @@ Severity: **high**, the circuit as planned fails, or a row can pass on a faulty 
 circuit; **medium**, a figure or its margin is wrong; **low**, a figure the model takes, or a bench
 detail. The R and S findings came without a severity; theirs is set here on the same scale.
 
-Results are from the last CI run of 2026-12-21, with int1 extracted and the other blocks as
+Results are from the CI run on 6877c9e of 2026-12-24, with int1 extracted and the other blocks as
 schematics, unless marked. *Schematic* marks runs on the schematic alone: the design checks of
 2026-12-20 and the runs that the LEYRA design notes record. *Model* marks the Python model.
 **Pending** marks a finding that still has an open item in ``signoff/pending``. **No test** marks a
@@ -134,7 +134,7 @@ finding with no test or run of its own.
      - The model's noise from .noise on each sampling network, an estimate (LEYRA loop model,
        Noise), and its SNDR at three tones (model, sndr_bandpass)
      - In-band thermal noise 1.4e-8 V^2 at tt (estimate), 1.7 times the budget; sndr_bandpass
-       met at every corner, 55.58 to 57.51 dB (model)
+       met at every corner, 55.84 to 56.80 dB (model)
    * - R11
      - CI time: at 1 to 2 s a whole-circuit clock, whole_typ took 18 to 37 min and resonance 70 to
        140 core-minutes
@@ -144,10 +144,10 @@ finding with no test or run of its own.
        in whole_typ (SNDR 2.6 dB off); each bench's minutes from its measured time (LEYRA design
        notes, Whole circuit and benches 12 and 19)
      - whole prints cpu_s_per_clock; the CI run's times (README, Timing)
-     - 1.05 to 1.13 CPU s a clock with every core busy in the CI run on 668c8d2 (1.3 to 2.8 s in
-       the runs before 3849538, with the machine's load); CI 27.4, 28.8 and 30.1 min in the last
-       three runs, within the plan's 45 and about the specification's 30, but 42.5 to 54 min in the
-       runs before, **pending** (ci_time)
+     - 1.44 to 1.64 CPU s a clock with every core busy in the CI run on 6877c9e, 1.05 to 1.13 s on
+       668c8d2 (1.3 to 2.8 s in the runs before 3849538, with the machine's load); CI 28.8, 30.1,
+       27.5 and 35.2 min in the last four runs, within the plan's 45 and about the specification's
+       30, but 42.5 to 54 min in the runs before, **pending** (ci_time)
    * - R12
      - The DAC acted in phi2 on the previous bit until the comparator resolved, costing int1 1 to
        1.5 ns that a clean-step settle bench does not see
@@ -270,8 +270,8 @@ finding with no test or run of its own.
        design notes, Layout 10)
      - resonance (resonance, resonance_mismatch, model_agreement); tests/test_model.py TestNotch
        test_trim_bits_as_measured
-     - Bits 1.27, 2.23, 4.14, 7.97, 16 LSB at tt, every step upward; model_agreement 0.23 to
-       4.90 kHz, resonance 1.80 to 5.63 kHz at the four corners, 0.76 to 9.61 kHz over 10 samples
+     - Bits 1.27, 2.23, 4.14, 7.96, 16 LSB at tt, every step upward; model_agreement 0.24 to
+       4.68 kHz, resonance 1.74 to 5.64 kHz at the four corners, 0.77 to 9.59 kHz over 10 samples
    * - D9
      - An independent reimplementation of the search agreed on every final code (800 random
        searches, 2,889 grid cases) and found five slips in the model: the reset residue applied in

@@ -26,8 +26,8 @@ Integrator 1 is drawn (layout/int1.py) and every bench simulates its extracted n
 stab Magic's netlist as written, a device a finger; the others the same with each device's fingers
 merged); the other blocks are transistor schematics with estimated wire loads. Source column:
 **extracted** = int1 extracted, the rest schematic; **schematic** = all schematic; **model** = the
-Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` on a clean clone,
-`signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
+Python model. Every figure comes from the CI run on 6877c9e of 2026-12-24 (`.ci/run` on a clean
+clone, `signoff run` on signoff/int1.toml and signoff/leyra.toml) unless marked. The datasheet
 (LEYRA datasheet) has more figures; what is not met or not built is in `signoff/pending`.
 
 | row | limit | figure | corners | bench | source |
@@ -35,9 +35,9 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | whole_typ_sndr: SNDR, 1024 clocks, -6 dBFS at 10.27 MHz, 1 MHz band | >= 26 dB | 37.80 dB (code 16, trim_preset high: the notch sits about 120 kHz low on the extracted int1) | tt | whole_typ | extracted + logic |
 | whole_decisions: top two trim decisions equal to the model's | 2 | 2 at every corner | all four | whole | extracted + logic vs model |
 | whole_overload: peak integrator swing converting -6 dBFS | 0.1 to 0.6 V | 0.373 to 0.398 V | all four | whole | extracted |
-| resonance: calibrated resonance error | <= 30 kHz | 1.80 to 5.63 kHz | all four | resonance | extracted (code from the model) |
-| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 0.76 to 9.61 kHz | tt | resonance | extracted |
-| model_agreement: model vs transistor resonance | <= 10 kHz | 0.23 to 4.90 kHz | all four | resonance | model and extracted |
+| resonance: calibrated resonance error | <= 30 kHz | 1.74 to 5.64 kHz | all four | resonance | extracted (code from the model) |
+| resonance_mismatch: the same, 10 mismatch seeds | <= 30 kHz | 0.77 to 9.59 kHz | tt | resonance | extracted |
+| model_agreement: model vs transistor resonance | <= 10 kHz | 0.24 to 4.68 kHz | all four | resonance | model and extracted |
 | settling_int1, 0.1 % | <= 11 ns | 9.19 / 10.75 ns | ss_cold / ss_hot | settle1 | extracted |
 | settling_int1_extracted (int1 configuration) | <= 11 ns | 9.19 / 10.75 ns | ss_cold / ss_hot | settle1 | extracted |
 | settling_int2, 0.1 % | <= 11 ns | 8.85 / 9.22 ns | ss_cold / ss_hot | settle2 | extracted |
@@ -47,28 +47,28 @@ Python model. Every figure comes from the last CI run of 2026-12-21 (`.ci/run` o
 | power, converting | <= 6.5 mW | 5.51 mW | tt | power | extracted |
 | powerdown_current from vdd, clock stopped (the bias source and the vrefp and vrefn pins not counted) | <= 3 uA | 2.05 uA | ff_hot | pd | extracted |
 | logic_bench: cases failing against the model | 0 | 0 of 44 | tt (no corners) | logic | Icarus vs model |
-| int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2910 fF of wiring | | int1 configuration | layout |
+| int1 DRC, LVS, extraction | 0 errors, match | pass (189 devices); 129,250 um^2; 2912 fF of wiring | | int1 configuration | layout |
 | reset_residue (own row): largest x1, x2 at the kick after the search's reset | <= 0.016 FS | 0.0035 to 0.0072 FS (ss_cold on gear: trap stops there) | all four | reset | extracted |
 | reset_residue_mismatch (own row): the same, 10 seeds | <= 0.016 FS | 0.0061 to 0.0229 FS: **missed** at 4 of 10, pending | tt | reset | extracted |
 | lowpass_follow (own row): bitstream follows a 500 kHz -6 dBFS tone | >= 0.5 | 0.948 to 0.958 | all four | whole_lp | extracted + logic |
 | lowpass_swing (own row): peak integrator swing in lowpass | 0.1 to 0.6 V | 0.330 to 0.362 V | all four | whole_lp | extracted |
 | whole_v_sampling (own row): clocks where the logic read a stale v | 0 | 0 at every corner | all four | whole | extracted + logic |
 | mode_change_swing / mode_change_recal (own rows): lowpass to bandpass while enabled | 0.1 to 0.6 V / 1 to 8 clocks | 0.424 V / 4 clocks | tt | mode_change | extracted + logic |
-| sndr_bandpass: SNDR in 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | >= 55 dB | 57.51 / 55.58 / 56.46 / 56.35 dB (tt / ss_cold / ss_hot / ff_hot) | all four | model | model, block parameters at each corner (int1 extracted) |
+| sndr_bandpass: SNDR in 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | >= 55 dB | 56.80 / 55.84 / 56.66 / 56.29 dB (tt / ss_cold / ss_hot / ff_hot) | all four | model | model, block parameters at each corner (int1 extracted) |
 | cal_time: enable to cal_done | <= 40 us | 17.175 us | all four | model | model |
-| sndr_lowpass (stretch): the same in lowpass, 1 MHz | >= 50 dB | 46.82 to 47.29 dB: **missed**, a stretch row (48.6 dB with the NTF poles moved through k1, k2) | all four | model | model |
+| sndr_lowpass (stretch): the same in lowpass, 1 MHz | >= 50 dB | 47.11 to 47.30 dB: **missed**, a stretch row (48.6 dB with the NTF poles moved through k1, k2) | all four | model | model |
 | comparator_offset (own row): comparator offset, 3 sigma over 16 draws a sample | <= 5.1 mV | 3.73 / 6.02 mV: **missed** in one of two samples, pending | tt, 2 samples | comp_offset | schematic |
 | logic_reset: output bits unknown after power-up and reset, en, mode and trim_preset in each state | 0 | 0 of 13 (8 cases) | tt (no corners) | logic_reset | Icarus, RTL |
 | flow_setup_slack / flow_hold_slack / flow_violations: the logic through the stock ORFS ihp-sg13g2 flow at 40 MHz, slow and fast, 5 % derate | >= 0 ns / >= 0 ns / 0 | 14.23 ns (slow) / 0.096 ns (fast) / 0 | slow, fast (the flow's own) | flow | OpenROAD, routed with extracted parasitics |
 
 The untrimmed resonance error that the calibration removes is a figure of the model on coefficients
-measured from the transistors' charge transfers (int1 extracted): -119.7 kHz at tt, -109.4 kHz at
-ss_cold, -119.2 kHz at ss_hot, -144.8 kHz at ff_hot, -147.5 to -109.4 kHz over the 10 mismatch
+measured from the transistors' charge transfers (int1 extracted): -119.6 kHz at tt, -109.4 kHz at
+ss_cold, -119.2 kHz at ss_hot, -144.7 kHz at ff_hot, -147.4 to -109.3 kHz over the 10 mismatch
 seeds at tt (resonance bench). The layout's parasitics lower g at code 16 from about 2.00 to 1.96;
 the search moves the code to 19 or 20. The model takes each trim bit's weight as measured on the
 extracted array (bit 0 weighs 1.3 LSB there; LEYRA design notes, Layout 10).
 
-![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the last CI run of 2026-12-21)](doc/img/whole_typ_spectrum.png)
+![Spectrum of the whole circuit's bitstream at tt (whole_typ, int1 extracted, the CI run on 6877c9e of 2026-12-24)](doc/img/whole_typ_spectrum.png)
 
 ![Bandpass spectrum of the loop model at tt, block parameters from the same run (model bench)](doc/img/model_bp_spectrum.png)
 
@@ -78,9 +78,9 @@ The loop model (LEYRA loop model) runs the loop's difference equations with what
 corner: the rings' coefficients and leaks, each transfer's settling error from the settle decks'
 waveforms, the summer's weights, the comparator's offset, the sampled noise (an estimate from
 .noise) and the input branch's third harmonic, with capacitor mismatch drawn on the drawn areas.
-Its lowest bandpass figure sits at 10.010 MHz at every corner, where the branch's third harmonic
-folds into the band. The datasheet (LEYRA datasheet) has the curves that `make plots` draws from
-a full run's folders.
+Its lowest bandpass figure sits at 10.010 MHz at tt, ss_cold and ss_hot, where the branch's third
+harmonic folds into the band, and at 9.975 MHz at ff_hot. The datasheet (LEYRA datasheet) has the
+curves that `make plots` draws from a full run's folders.
 
 ## Run it
 
@@ -124,15 +124,15 @@ side by side under `signoff run`, and the two configurations run side by side un
 
 | what | time | run |
 |---|---|---|
-| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 1.05 to 1.13 CPU s (tt 1.06 s) with every core busy | whole at the four corners, CI run on 668c8d2 |
+| one whole-circuit clock (428 PSP devices, int1 extracted with fingers merged, the logic co-simulated) | 1.44 to 1.64 CPU s (tt 1.48 s) with every core busy; 1.05 to 1.13 CPU s on 668c8d2 | whole at the four corners, CI run on 6877c9e |
 | the same, with OTA 1's zero resistors at 304 ohm | 1.34 to 1.58 CPU s | whole, a CI run of 2026-12-21 before 3849538 |
-| whole_typ (1104 clocks at tt), the longest bench | 1324 s (22.1 min; 1.20 s a clock) | whole_typ at tt, CI run on 668c8d2 |
+| whole_typ (1104 clocks at tt), the longest bench | 1700 s (28.3 min; 1.54 s a clock) | whole_typ at tt, CI run on 6877c9e |
 | the model bench, one corner | about 3 min, 7 CPU min (three simulations at a time) | model at tt, by hand |
-| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 1519 s for its benches, 245 s for its three planted faults | CI run on 668c8d2 |
-| the whole CI run (`.ci/run`, clean clone, empty HOME) | 30.1 min (1805 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (27.4 min on 3849538, 28.8 min on 330c83f; 42.5 min with the 304 ohm zero resistors) | `.ci/run` on a clean clone of main with an empty HOME, on 668c8d2 |
+| the sign-off of the whole IP (`signoff run signoff/leyra.toml`) | 1814 s for its benches, 242 s for its three planted faults | CI run on 6877c9e |
+| the whole CI run (`.ci/run`, clean clone, empty HOME) | 35.2 min (2111 s); leyra SIGNOFF OPEN, int1 SIGNOFF PASS (28.8 min on 330c83f, 30.1 min on 668c8d2, 27.5 min on c8fa06a; 42.5 min with the 304 ohm zero resistors) | `.ci/run` on a clean clone of main with an empty HOME, on 6877c9e |
 
-The specification aims CI at 30 minutes and the plan at 45; the last three CI runs took 27.4, 28.8
-and 30.1 min, set by whole_typ, because the row asks for 1024 clocks on transistors. The same
+The specification aims CI at 30 minutes and the plan at 45; the last four CI runs took 28.8, 30.1,
+27.5 and 35.2 min, set by whole_typ, because the row asks for 1024 clocks on transistors. The same
 circuit's clock took 1.0 to 2.8 CPU seconds from one CI run to the next, with the machine's load, so
 a run on a busier machine takes up to twice as long; the figures above name their run. Merging the
 extraction's fingers (290 to 104 PSP devices in int1) and the KLU solver cut a clock by about a

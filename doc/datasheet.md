@@ -77,7 +77,7 @@ searches again.
 
 ## Results
 
-From the last CI run of 2026-12-21 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
+From the CI run on 6877c9e of 2026-12-24 (`.ci/run` on a clean clone: `signoff run` on signoff/int1.toml and
 signoff/leyra.toml), int1 extracted (Magic's netlist with fingers merged; stab Magic's netlist as
 written, a device a finger), at tt / ss_cold / ss_hot / ff_hot.
 
@@ -87,12 +87,12 @@ written, a device a finger), at tt / ss_cold / ss_hot / ff_hot.
 | trim decisions equal to the model's (top two) | 2 | 2 | 2 | 2 | 2 | whole, extracted + logic |
 | peak integrator swing converting -6 dBFS, x1 / x2 | 0.398 / 0.219 V | 0.378 / 0.212 V | 0.373 / 0.210 V | 0.391 / 0.221 V | 0.1 to 0.6 V | whole |
 | clocks where the logic read a stale v (R1) | 0 | 0 | 0 | 0 | 0 | whole |
-| CPU seconds of one whole-circuit clock (every core busy) | 1.01 | 1.02 | 0.97 | 1.09 | | whole |
-| untrimmed resonance error (model on measured coefficients) | -119.7 kHz | -109.4 kHz | -119.2 kHz | -144.8 kHz | | resonance, model |
+| CPU seconds of one whole-circuit clock (every core busy) | 1.48 | 1.54 | 1.44 | 1.64 | | whole |
+| untrimmed resonance error (model on measured coefficients) | -119.6 kHz | -109.4 kHz | -119.2 kHz | -144.7 kHz | | resonance, model |
 | trim code found (model's search) | 19 | 19 | 19 | 20 | | resonance, model |
-| calibrated resonance error | 1.80 kHz | 5.63 kHz | 2.73 kHz | 3.85 kHz | <= 30 kHz | resonance, extracted |
-| the same, 10 mismatch seeds (codes 19 and 20) | 0.76 to 9.61 kHz | | | | <= 30 kHz | resonance, extracted |
-| model against transistors, resonance | 0.46 kHz | 4.90 kHz | 1.44 kHz | 0.23 kHz | <= 10 kHz | resonance |
+| calibrated resonance error | 1.74 kHz | 5.64 kHz | 2.71 kHz | 3.83 kHz | <= 30 kHz | resonance, extracted |
+| the same, 10 mismatch seeds (codes 19 and 20) | 0.77 to 9.59 kHz | | | | <= 30 kHz | resonance, extracted |
+| model against transistors, resonance | 0.49 kHz | 4.68 kHz | 1.20 kHz | 0.24 kHz | <= 10 kHz | resonance |
 | reset residue at the kick (largest of x1, x2) | 0.0035 FS | 0.0072 FS (gear) | 0.0046 FS | 0.0049 FS | <= 0.016 FS (own row) | reset, extracted |
 | the same, 10 mismatch seeds | 0.0061 to 0.0229 FS (4 over, pending) | | | | <= 0.016 FS | reset, extracted |
 | settling to 0.1 %, int1, 0.67 V step | | 9.19 ns | 10.75 ns | | <= 11 ns (ss) | settle1, extracted |
@@ -109,17 +109,17 @@ written, a device a finger), at tt / ss_cold / ss_hot / ff_hot.
 | calibration logic against the model | 0 failures of 44 cases | | | | 0 | logic bench (Icarus) |
 | logic outputs unknown after power-up and reset (8 cases: en, mode, trim_preset) | 0 of 13 bits | | | | 0 | logic_reset (Icarus) |
 | logic at 40 MHz through the stock ORFS flow: worst setup / hold slack, routing violations | 14.23 ns (slow) / 0.096 ns (fast) / 0 | | | | >= 0 / >= 0 / 0 | flow (OpenROAD) |
-| int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2910 fF of wiring | | | | | int1 configuration |
-| bandpass SNDR, 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | 57.51 dB | 55.58 dB | 56.46 dB | 56.35 dB | >= 55 dB | model, block parameters at each corner |
-| lowpass SNDR, 1 MHz, -6 dBFS, lowest of 3 tones and 3 seeds (stretch) | 47.19 dB | 47.27 dB | 47.29 dB | 46.82 dB | >= 50 dB (stretch, missed) | model |
+| int1 layout | DRC 0, LVS match (189 devices), 129,248 um^2, 2912 fF of wiring | | | | | int1 configuration |
+| bandpass SNDR, 100 kHz about 10 MHz, -6 dBFS, lowest of 3 tones and 3 mismatch seeds | 56.80 dB | 55.84 dB | 56.66 dB | 56.29 dB | >= 55 dB | model, block parameters at each corner |
+| lowpass SNDR, 1 MHz, -6 dBFS, lowest of 3 tones and 3 seeds (stretch) | 47.11 dB | 47.22 dB | 47.30 dB | 47.16 dB | >= 50 dB (stretch, missed) | model |
 | enable to cal_done | 17.175 us | 17.175 us | 17.175 us | 17.175 us | <= 40 us | model |
 | trim code found (model, 3 mismatch seeds) | 19 | 19 | 19 | 20 | | model |
 | in-band thermal noise, input-referred (estimate from .noise) | 1.38e-8 V^2 | 1.03e-8 V^2 | 1.45e-8 V^2 | 1.85e-8 V^2 | | model bench, schematic + extracted |
-| input branch HD3 at -6 dBFS, 10.67 MHz | -72.5 dBc | -59.1 dBc | -65.2 dBc | -84.9 dBc | | model bench, extracted |
+| input branch HD3 at -6 dBFS, 10.67 MHz | -72.7 dBc | -59.1 dBc | -65.2 dBc | -85.1 dBc | | model bench, extracted |
 | comparator offset, 3 sigma over 16 draws, two samples | 3.73 / 6.02 mV | | | | <= 5.1 mV (own row, pending) | comp_offset, schematic |
 
 Trim array as drawn (extracted, tt; resonance bench's rings): bits 0 to 4 weigh 1.27, 2.23, 4.14,
-7.97 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
+7.96 and 16 sixteenths of the MSB; every code step raises g. The model takes these weights.
 
 The stability bench breaks OTA 1's loop at its output devices in int1's extracted netlist, as
 Magic writes it with a device a finger; the other benches take the same netlist with each device's
@@ -135,12 +135,12 @@ Open (listed in the pending list of the sign-off configuration): the comparator'
 budget in one of two mismatch samples, the reset residue over mismatch (4 of 10 samples), the input
 branch's HD3 and the OTAs' DC gain against their design targets, OTA 1's CMFB margin at one crossed
 corner, and the CI time. The lowpass SNDR
-is a stretch row: 46.8 to 47.3 dB against 50 dB; the NTF poles set through k1 and k2 reach 48.6 dB
+is a stretch row: 47.1 to 47.3 dB against 50 dB; the NTF poles set through k1 and k2 reach 48.6 dB
 in the model (LEYRA loop model, Lowpass).
 
 ## Curves
 
-Made by `make plots` from the run folders of the last CI run (the benches' own outputs).
+Made by `make plots` from the run folders of the CI run on 6877c9e (the benches' own outputs).
 
 ![Bandpass spectrum on transistors (whole_typ, tt, int1 extracted)](img/whole_typ_spectrum.png)
 

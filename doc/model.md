@@ -96,28 +96,29 @@ at tt and ss_cold, so its sign is not measured and the model's cubic gives its s
 
 ## Results (model with each corner's block parameters)
 
-The model bench in the CI run of 2026-12-21 (`signoff run signoff/leyra.toml`, clean clone), int1
+The model bench in the CI run on 6877c9e (2026-12-24; `signoff run signoff/leyra.toml`, clean clone), int1
 extracted, the rest schematic; three mismatch seeds, three tones each. Noise figures are estimates
 from .noise.
 
 | corner | sndr_bp_db (lowest) | sndr_lp_db (stretch) | cal_time_us | code | leak1 / leak2 | HD3 (branch) | in-band noise (estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.51 | 47.19 | 17.175 | 19 | 0.00208 / 0.00042 | -72.5 dBc | 1.38e-8 V^2 |
-| ss_cold | 55.58 | 47.27 | 17.175 | 19 | 0.00160 / -0.00057 | -59.1 dBc | 1.03e-8 V^2 |
-| ss_hot | 56.46 | 47.29 | 17.175 | 19 | 0.00261 / -0.00030 | -65.2 dBc | 1.45e-8 V^2 |
-| ff_hot | 56.35 | 46.82 | 17.175 | 20 | 0.00335 / 0.00089 | -84.9 dBc | 1.85e-8 V^2 |
+| tt | 56.80 | 47.11 | 17.175 | 19 | 0.00210 / 0.00042 | -72.7 dBc | 1.38e-8 V^2 |
+| ss_cold | 55.84 | 47.22 | 17.175 | 19 | 0.00161 / -0.00055 | -59.1 dBc | 1.03e-8 V^2 |
+| ss_hot | 56.66 | 47.30 | 17.175 | 19 | 0.00261 / -0.00031 | -65.2 dBc | 1.45e-8 V^2 |
+| ff_hot | 56.29 | 47.16 | 17.175 | 20 | 0.00335 / 0.00088 | -85.1 dBc | 1.85e-8 V^2 |
 
-- The lowest bandpass figure sits at 10.010 MHz, the tone within 15 kHz of 10 MHz, at every corner.
-  At ss_cold the branch's HD3 (-59 dBc) folds into the band there; at ff_hot the larger leaks and
-  noise take their share.
+- The lowest bandpass figure sits at 10.010 MHz, the tone within 15 kHz of 10 MHz, at tt, ss_cold
+  and ss_hot, and at 9.975 MHz at ff_hot (56.29 dB; 56.65 dB at 10.010 MHz). At ss_cold the
+  branch's HD3 (-59 dBc) folds into the band there; at ff_hot the larger leaks and noise take their
+  share.
 - cal_time is the same at every corner: no window was retried, and the wait, the windows and the
   resets are counted in clocks.
 - The ideal loop gives 59.5 to 64.3 dB at these three tones (model, g = 2 exactly, no leak). The
-  architecture's design target was 57 dB at every corner; ss_cold, ss_hot and ff_hot fall 0.54 to
-  1.42 dB short of it, and the row's 55 dB holds with 0.58 dB to spare.
+  architecture's design target was 57 dB at every corner; all four fall 0.20 to 1.16 dB short of
+  it, and the row's 55 dB holds with 0.84 dB to spare.
 - Settling, from the settle decks' copies: the error left at the end of the phase for the deck's
   step is 3.2e-5 to 5.4e-4 FS (int1) and 2.1e-4 to 6.8e-4 FS (int2). The copies' own t_ns (100 ps
-  maximum step) was 8.05 / 9.18 / 10.74 / 8.20 ns (int1) and 6.36 / 8.83 / 9.20 / 11.75 ns (int2)
+  maximum step) was 8.05 / 9.18 / 10.74 / 8.20 ns (int1) and 6.35 / 8.83 / 9.20 / 11.75 ns (int2)
   at tt / ss_cold / ss_hot / ff_hot; the settling rows hold the ss corners only, where the settle
   benches give 9.19 / 10.75 and 8.85 / 9.22 ns. int2's 11.75 ns at ff_hot is not a row's corner and
   has not been traced; the model takes its end error as it is.
