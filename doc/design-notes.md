@@ -570,7 +570,5 @@ load both integrators). The model meets sndr_bandpass and cal_time with the draw
    reaches past 18.85 um. The kit's deck passed it, since part of that Activ lies within reach.
    Fix: a device whose finger reaches beyond the strip gets a tie column beside it, joined to the
    strip (layout/int1.py, tie_column). XGHn's fits in its slot's free margin, so nothing else
-   moved. `make gds` now fails on any part of a FET's Activ out of reach (layout/latchup.py).
-   Extracted: ogp 1.0 fF more to vss, x2n 0.45 fF, ogn 0.04 fF. In the CI run on 6877c9e the
-   resonance rows moved by up to 0.24 kHz and the model's bandpass SNDR by -0.71 to +0.26 dB
-   (tt 57.51 to 56.80 dB, the lowest of nine runs); every other row's figure is as before.
+   moved. `make gds` fails on any part of a FET's Activ out of reach (layout/latchup.py). The
+   column adds 1.0 fF from ogp to vss, 0.45 fF from x2n and 0.04 fF from ogn (extracted).
